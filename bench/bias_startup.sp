@@ -1,0 +1,38 @@
+outifa_bias start-up from a 0 V supply
+
+.param vdd=1.2 mode=1
+.param tramp=10u twait=2u
+
+* supply ramp, mode pin static
+vavdd avdd 0 pwl(0 0 {tramp} {vdd})
+vmode mode 0 {mode*vdd}
+
+xdut avdd 0 mode ibn ibp outifa_bias
+
+* load: the preamp array's mirror inputs
+vmeasn ibn ibnload 0
+xdn ibnload ibnload 0 0 sg13_lv_nmos w=8u l=1u
+xcn ibnload 0 cap_cmim w=26u l=26u
+vmeasp ibpload ibp 0
+xdp ibpload ibpload avdd avdd sg13_lv_pmos w=8u l=1u
+xcp avdd ibpload cap_cmim w=26u l=26u
+
+.control
+set num_threads=1
+save v(avdd) i(vmeasn) i(vmeasp) @n.xdut.xn1.nsg13_lv_nmos[ids]
+tran 20n 14u
+* codes are declared valid twait after avdd reaches 1.08 V, so the core must be up by then
+meas tran tvalid when v(avdd)=1.0799 rise=1
+let tcheck = tvalid + 2u
+meas tran iref find @n.xdut.xn1.nsg13_lv_nmos[ids] at=$&tcheck
+meas tran itail find i(vmeasn) at=$&tcheck
+meas tran ibleed find i(vmeasp) at=$&tcheck
+meas tran ifinal find @n.xdut.xn1.nsg13_lv_nmos[ids] at=13.9u
+let iref_ua = iref*1e6
+let tail_ua = itail*1e6
+let bleed_ua = ibleed*1e6
+let settle_pct = 100*(iref/ifinal - 1)
+print iref_ua tail_ua bleed_ua settle_pct
+.endc
+
+.end

@@ -1,0 +1,82 @@
+Design notes
+============
+
+Each note records a failure met while the first cut was built, what caused it and what was
+changed. Figures name the run that gave them. All are from the schematic.
+
+Preamp gain below the plan
+--------------------------
+
+The plan sets the preamp gain at 4 before averaging from (gm/Id)(D/2) with bleeds. The first
+preamp (16 um x 0.5 um input devices, 7 kOhm loads, 64 uA bleeds) gave 3.0 at tt and 2.7 at
+ss_hot in a DC sweep of one preamp. The cause is output conductance: each output node carries
+the drains of two input devices (35 uS each at L = 0.5 um) and a bleed at the edge of saturation
+(37 uS), against 143 uS for R_L, so the node resistance is about 4 kOhm rather than 7 kOhm.
+Longer input devices lose as much gm/Id as they gain in output resistance at equal area. The
+gain was left at about 3. The array's latch-input gain is 3.1 to 3.2 at tt (``dc_fast``), and
+the slice offset row stays within its limit (see ``slice_offset``).
+
+Bias core stuck in triode
+-------------------------
+
+The first constant-gm core used 4 um x 2 um PMOS mirrors. Their gate-source voltage of about
+1 V left the k = 8 NMOS with 50 mV across it, so the core current hardly followed R_S
+(a 40% change in R_S moved it by 10%). The PMOS mirrors were widened to 16 um and the unit
+NMOS to 4 um. The core now gives 19 to 27 uA over 0 to 85 C at tt after a supply ramp from
+0 V (``bias_startup``).
+
+Track-and-hold phase after the strobe
+-------------------------------------
+
+With a 24 fF delay capacitor, the track phase started 407 ps after the strobe at ss_cold,
+leaving 1.59 ns of hold against the 1.7 ns budget. Without the capacitor it is 295 ps at
+ss_cold, 185 ps at tt and 123 ps at ff_cold, measured on the clock generator alone with
+lumped loads. The ff_cold figure is below the 150 ps of the plan. It still follows the latch
+strobe, whose regeneration is faster at that corner too.
+
+Phase alignment of phi and phib
+-------------------------------
+
+The two track-and-hold phases cross within 15 to 27 ps at tt and ff_cold but up to 73 ps apart
+at ss_cold, against 10 ps in the plan. A matched pass gate in the phib path and cross-coupled
+inverters between the two drivers were not enough at the slow corner. This is still open.
+
+Held input pulled toward mid-scale during hold
+----------------------------------------------
+
+The first full-chip ramp at tt converted a full-scale ramp to codes 6 to 57 only. The held
+differential voltage fell by a fifth of its value within 0.5 ns of the start of each hold
+(from -0.405 V to -0.310 V for a -0.40 V input). The preamp outputs swing during the hold,
+and the drain overlap of the input devices couples that swing back onto the hold capacitors.
+For inputs near full scale the overdriven output fell far enough to push the input device on
+the 1.0 V side into triode, which couples much harder.
+
+Two changes fixed it, measured on a short bench of clock generator, track-and-hold, ladder and
+preamp array: a cap_cmim of 2.7 um x 2.7 um from each input gate to the opposite output
+(Miller neutralisation, also on the tap inputs so that the ladder is not kicked), and a pair of
+long-channel NMOS diodes across each preamp's outputs that limit the overdriven swing. The
+hold error at the strobe went from 97 mV to 4.6 mV at -0.40 V and from 41 mV to -1.6 mV at
+-0.20 V. The array gain fell from 3.20 to 3.13 at tt. The 11-sample ramp at tt then gave
+codes 0 to 63.
+
+Full-chip CPU time
+------------------
+
+The first 20-cycle full-chip run at tt took 990 s, 49 s a cycle, against 8 s in the plan. It
+took 718 timepoints a cycle at reltol = 1e-4 and a maximum step of 20 ps, and ngspice also
+lowers trtol to 1 when XSPICE devices are present. Each PSP evaluation costs about 9 us. With
+reltol = 1e-3 and a maximum step of 250 ps in the ramp benches, a cycle takes 22 to 32 s,
+depending on the load of the machine. Raising trtol back to 7 (``xtrtol``) halves that
+again, but ngspice then rejects timepoints after the encoder has already advanced, and
+d_cosim stops with "time reversal in Icarus Shim VPI", so trtol stays at 1.
+
+Encoder under d_cosim
+---------------------
+
+Icarus under d_cosim (ivlng) carries at most 32 bits a port and silently garbles wider ports,
+so the wrapper has one port a signal group rather than one input vector. The adc_bridge gives
+an unknown value between its in_low and in_high, and the encoder took 0 to x to 1 as two
+clock edges, so both thresholds are set at half the supply. XSPICE bridges and d_cosim each
+default to 1 ns of delay; every delay is set explicitly (10 ps and 20 ps). ngspice lowers the
+case of the quoted sim_args path, so the project path must be lower case when a deck names the
+compiled design directly (signoff links it into the run folder instead).
