@@ -69,30 +69,22 @@ xd3p d3 d2 avdd avdd sg13_lv_pmos w=1u l=0.13u $ as in the clock generator
 xd3n d3 d2 0 0 sg13_lv_nmos w=0.5u l=0.13u $ as in the clock generator
 xd4p d4 d3 avdd avdd sg13_lv_pmos w=2u l=0.13u $ as in the clock generator
 xd4n d4 d3 0 0 sg13_lv_nmos w=1u l=0.13u $ as in the clock generator
-xcd2 d2 0 cap_cmim w=4u l=4u $ as in the clock generator
-xe1p e1 d4 avdd avdd sg13_lv_pmos w=4u l=0.13u $ as in the clock generator
-xe1n e1 d4 0 0 sg13_lv_nmos w=2u l=0.13u $ as in the clock generator
-xphp phi e1 avdd avdd sg13_lv_pmos w=2u l=0.13u $ small, the track-and-hold gates it drives in the chip are absent
-xphn phi e1 0 0 sg13_lv_nmos w=1u l=0.13u $ small, the track-and-hold gates it drives in the chip are absent
+xwd4 d4 0 cparasitic c=20f $ estimate, 12 um of phase-split gates at 1.75 fF/um
 
-* equaliser, closed from 0.5 ns after the strobe until the hold begins
+* equaliser, closed after the strobe until the hold begins
 xq1p q1d strobe avdd avdd sg13_lv_pmos w=1u l=0.5u $ as in the clock generator
 xq1n q1d strobe 0 0 sg13_lv_nmos w=0.5u l=0.5u $ as in the clock generator
 xq2p q2d q1d avdd avdd sg13_lv_pmos w=1u l=0.5u $ as in the clock generator
 xq2n q2d q1d 0 0 sg13_lv_nmos w=0.5u l=0.5u $ as in the clock generator
-xq3p q3d q2d avdd avdd sg13_lv_pmos w=1u l=0.5u $ as in the clock generator
-xq3n q3d q2d 0 0 sg13_lv_nmos w=0.5u l=0.5u $ as in the clock generator
-xq4p q4d q3d avdd avdd sg13_lv_pmos w=1u l=0.5u $ as in the clock generator
-xq4n q4d q3d 0 0 sg13_lv_nmos w=0.5u l=0.5u $ as in the clock generator
-xq5pa eqn q4d avdd avdd sg13_lv_pmos w=2u l=0.13u $ as in the clock generator
-xq5pb eqn phi avdd avdd sg13_lv_pmos w=2u l=0.13u $ as in the clock generator
-xq5na eqn q4d eqm 0 sg13_lv_nmos w=2u l=0.13u $ as in the clock generator
-xq5nb eqm phi 0 0 sg13_lv_nmos w=2u l=0.13u $ as in the clock generator
-xq6p eqd eqn avdd avdd sg13_lv_pmos w=2u l=0.13u $ as in the clock generator
-xq6n eqd eqn 0 0 sg13_lv_nmos w=1u l=0.13u $ as in the clock generator
-xq7p eqb eqd avdd avdd sg13_lv_pmos w=8u l=0.13u $ as in the clock generator
-xq7n eqb eqd 0 0 sg13_lv_nmos w=4u l=0.13u $ as in the clock generator
-xweq eqb 0 cparasitic c=200f $ estimate, the other equaliser gates and their wiring
+xq5pa eqn q2d avdd avdd sg13_lv_pmos w=2u l=0.13u $ as in the clock generator
+xq5pb eqn d4 avdd avdd sg13_lv_pmos w=2u l=0.13u $ as in the clock generator
+xq5na eqn q2d eqm 0 sg13_lv_nmos w=2u l=0.13u $ as in the clock generator
+xq5nb eqm d4 0 0 sg13_lv_nmos w=2u l=0.13u $ as in the clock generator
+xq6p eqd eqn avdd avdd sg13_lv_pmos w=4u l=0.13u $ as in the clock generator
+xq6n eqd eqn 0 0 sg13_lv_nmos w=2u l=0.13u $ as in the clock generator
+xq7p eqb eqd avdd avdd sg13_lv_pmos w=16u l=0.13u ng=2 $ as in the clock generator
+xq7n eqb eqd 0 0 sg13_lv_nmos w=8u l=0.13u ng=2 $ as in the clock generator
+xweq eqb 0 cparasitic c=500f $ estimate, 234 um more of equaliser gates at 1.75 fF/um and wiring
 
 * bias and the mirror inputs of the array
 xbias avdd 0 mode ibn ibp outifa_bias

@@ -9,125 +9,125 @@ vavdd avdd 0 {vdd}
 * sample clock, 50 ohm and 50 ps edges, holding from 3 ns + 4k ns to 5 ns + 4k ns
 * The run starts in track, so that the operating point finds the held nodes driven, not floating.
 vclk clksrc 0 pulse({vdd} 0 3n 50p 50p 1.95n 4n)
-rclk clksrc clk 50
+rclk clksrc clk 50 $ source impedance
 
 * phase drivers, sized as in the clock generator
-xb1p clkb clk avdd avdd sg13_lv_pmos w=2u l=0.13u
-xb1n clkb clk 0 0 sg13_lv_nmos w=1u l=0.13u
-xb2p ck clkb avdd avdd sg13_lv_pmos w=4u l=0.13u
-xb2n ck clkb 0 0 sg13_lv_nmos w=2u l=0.13u
-xe1p e1 ck avdd avdd sg13_lv_pmos w=4u l=0.13u
-xe1n e1 ck 0 0 sg13_lv_nmos w=2u l=0.13u
-xegn ck avdd e2 0 sg13_lv_nmos w=2u l=0.13u
-xegp ck 0 e2 avdd sg13_lv_pmos w=4u l=0.13u
-xphp phi e1 avdd avdd sg13_lv_pmos w=16u l=0.13u ng=2
-xphn phi e1 0 0 sg13_lv_nmos w=8u l=0.13u ng=2
-xpbp phib e2 avdd avdd sg13_lv_pmos w=16u l=0.13u ng=2
-xpbn phib e2 0 0 sg13_lv_nmos w=8u l=0.13u ng=2
-xkap phib phi avdd avdd sg13_lv_pmos w=4u l=0.13u
-xkan phib phi 0 0 sg13_lv_nmos w=2u l=0.13u
-xkbp phi phib avdd avdd sg13_lv_pmos w=4u l=0.13u
-xkbn phi phib 0 0 sg13_lv_nmos w=2u l=0.13u
+xb1p clkb clk avdd avdd sg13_lv_pmos w=2u l=0.13u $ input buffer of the clock generator
+xb1n clkb clk 0 0 sg13_lv_nmos w=1u l=0.13u $ input buffer of the clock generator
+xb2p ck clkb avdd avdd sg13_lv_pmos w=4u l=0.13u $ input buffer of the clock generator
+xb2n ck clkb 0 0 sg13_lv_nmos w=2u l=0.13u $ input buffer of the clock generator
+xe1p e1 ck avdd avdd sg13_lv_pmos w=4u l=0.13u $ phase split, fan-out of four
+xe1n e1 ck 0 0 sg13_lv_nmos w=2u l=0.13u $ phase split, fan-out of four
+xegn ck avdd e2 0 sg13_lv_nmos w=2u l=0.13u $ always on, matches the delay of xe1p
+xegp ck 0 e2 avdd sg13_lv_pmos w=4u l=0.13u $ always on, matches the delay of xe1p
+xphp phi e1 avdd avdd sg13_lv_pmos w=16u l=0.13u ng=2 $ phase driver of the clock generator
+xphn phi e1 0 0 sg13_lv_nmos w=8u l=0.13u ng=2 $ phase driver of the clock generator
+xpbp phib e2 avdd avdd sg13_lv_pmos w=16u l=0.13u ng=2 $ matched to xphp
+xpbn phib e2 0 0 sg13_lv_nmos w=8u l=0.13u ng=2 $ matched to xphn
+xkap phib phi avdd avdd sg13_lv_pmos w=4u l=0.13u $ cross-coupling, aligns the crossings
+xkan phib phi 0 0 sg13_lv_nmos w=2u l=0.13u $ cross-coupling, aligns the crossings
+xkbp phi phib avdd avdd sg13_lv_pmos w=4u l=0.13u $ cross-coupling, aligns the crossings
+xkbn phi phib 0 0 sg13_lv_nmos w=2u l=0.13u $ cross-coupling, aligns the crossings
 
 * input, each side a step source and a sine in series, from 50 ohm
 vinpstep inpstep 0 pwl(0 {p0} {t1} {p0} {t1+50p} {p1} {t2} {p1} {t2+50p} {p2} {t3} {p2} {t3+50p} {p3})
 vinpsine inpsrc inpstep sin(0 {amplitude} 119.140625meg)
-rinp inpsrc inp 50
+rinp inpsrc inp 50 $ source impedance
 vinnstep innstep 0 pwl(0 {n0} {t1} {n0} {t1+50p} {n1} {t2} {n1} {t2+50p} {n2} {t3} {n2} {t3+50p} {n3})
 vinnsine innsrc innstep sin(0 {-amplitude} 119.140625meg)
-rinn innsrc inn 50
+rinn innsrc inn 50 $ source impedance
 
 * test current for the on-resistance, zero in the other runs
-iholdp vhp 0 {itest}
-iholdn vhn 0 {itest}
+iholdp vhp 0 {itest} $ 6 to 10 mV across the switch
+iholdn vhn 0 {itest} $ 6 to 10 mV across the switch
 
 xth avdd 0 inp inn vhp vhn phi phib outifa_th
 
 * load: ladder from 50 ohm and the preamp array in fast mode
 vreft reftsrc 0 1.0
-rreft reftsrc reft 50
+rreft reftsrc reft 50 $ source impedance
 vrefb refbsrc 0 0.6
-rrefb refbsrc refb 50
+rrefb refbsrc refb 50 $ source impedance
 xladder reft refb 0 tap1 tap3 tap5 tap7 tap9 tap11 tap13 tap15 tap17 tap19 tap21 tap23 tap25 tap27 tap29 tap31 tap33 tap35 tap37 tap39 tap41 tap43 tap45 tap47 tap49 tap51 tap53 tap55 tap57 tap59 tap61 tap63 outifa_ladder
 xarray avdd 0 vhp vhn refb reft tap1 tap3 tap5 tap7 tap9 tap11 tap13 tap15 tap17 tap19 tap21 tap23 tap25 tap27 tap29 tap31 tap33 tap35 tap37 tap39 tap41 tap43 tap45 tap47 tap49 tap51 tap53 tap55 tap57 tap59 tap61 tap63 ibn ibp avdd avdd op0 on0 op1 on1 op3 on3 op5 on5 op7 on7 op9 on9 op11 on11 op13 on13 op15 on15 op17 on17 op19 on19 op21 on21 op23 on23 op25 on25 op27 on27 op29 on29 op31 on31 op33 on33 op35 on35 op37 on37 op39 on39 op41 on41 op43 on43 op45 on45 op47 on47 op49 on49 op51 on51 op53 on53 op55 on55 op57 on57 op59 on59 op61 on61 op63 on63 op64 on64 outifa_preamp_array
 
 * array bias, 50 uA into ibn and 32 uA out of ibp at tt
-xrbias avdd nbias 0 rppd w=1u l=60u
-xmbias nbias nbias 0 0 sg13_lv_nmos w=8u l=1u
-xmsinkp ibp nbias 0 0 sg13_lv_nmos w=5.4u l=1u
-xmsinkn pbias nbias 0 0 sg13_lv_nmos w=8u l=1u
-xmdiode pbias pbias avdd avdd sg13_lv_pmos w=8u l=1u
-xmsource ibn pbias avdd avdd sg13_lv_pmos w=8u l=1u
+xrbias avdd nbias 0 rppd w=1u l=60u $ 50 uA reference at tt
+xmbias nbias nbias 0 0 sg13_lv_nmos w=8u l=1u $ as the array's own mirror input
+xmsinkp ibp nbias 0 0 sg13_lv_nmos w=5.4u l=1u $ 32 uA out of ibp
+xmsinkn pbias nbias 0 0 sg13_lv_nmos w=8u l=1u $ 50 uA into the pmos mirror
+xmdiode pbias pbias avdd avdd sg13_lv_pmos w=8u l=1u $ matched to xmsource
+xmsource ibn pbias avdd avdd sg13_lv_pmos w=8u l=1u $ 50 uA into ibn
 
-* latch inputs, 10 fF each
-xcp0 op0 0 cap_cmim w=2.6u l=2.6u
-xcn0 on0 0 cap_cmim w=2.6u l=2.6u
-xcp1 op1 0 cap_cmim w=2.6u l=2.6u
-xcn1 on1 0 cap_cmim w=2.6u l=2.6u
-xcp3 op3 0 cap_cmim w=2.6u l=2.6u
-xcn3 on3 0 cap_cmim w=2.6u l=2.6u
-xcp5 op5 0 cap_cmim w=2.6u l=2.6u
-xcn5 on5 0 cap_cmim w=2.6u l=2.6u
-xcp7 op7 0 cap_cmim w=2.6u l=2.6u
-xcn7 on7 0 cap_cmim w=2.6u l=2.6u
-xcp9 op9 0 cap_cmim w=2.6u l=2.6u
-xcn9 on9 0 cap_cmim w=2.6u l=2.6u
-xcp11 op11 0 cap_cmim w=2.6u l=2.6u
-xcn11 on11 0 cap_cmim w=2.6u l=2.6u
-xcp13 op13 0 cap_cmim w=2.6u l=2.6u
-xcn13 on13 0 cap_cmim w=2.6u l=2.6u
-xcp15 op15 0 cap_cmim w=2.6u l=2.6u
-xcn15 on15 0 cap_cmim w=2.6u l=2.6u
-xcp17 op17 0 cap_cmim w=2.6u l=2.6u
-xcn17 on17 0 cap_cmim w=2.6u l=2.6u
-xcp19 op19 0 cap_cmim w=2.6u l=2.6u
-xcn19 on19 0 cap_cmim w=2.6u l=2.6u
-xcp21 op21 0 cap_cmim w=2.6u l=2.6u
-xcn21 on21 0 cap_cmim w=2.6u l=2.6u
-xcp23 op23 0 cap_cmim w=2.6u l=2.6u
-xcn23 on23 0 cap_cmim w=2.6u l=2.6u
-xcp25 op25 0 cap_cmim w=2.6u l=2.6u
-xcn25 on25 0 cap_cmim w=2.6u l=2.6u
-xcp27 op27 0 cap_cmim w=2.6u l=2.6u
-xcn27 on27 0 cap_cmim w=2.6u l=2.6u
-xcp29 op29 0 cap_cmim w=2.6u l=2.6u
-xcn29 on29 0 cap_cmim w=2.6u l=2.6u
-xcp31 op31 0 cap_cmim w=2.6u l=2.6u
-xcn31 on31 0 cap_cmim w=2.6u l=2.6u
-xcp33 op33 0 cap_cmim w=2.6u l=2.6u
-xcn33 on33 0 cap_cmim w=2.6u l=2.6u
-xcp35 op35 0 cap_cmim w=2.6u l=2.6u
-xcn35 on35 0 cap_cmim w=2.6u l=2.6u
-xcp37 op37 0 cap_cmim w=2.6u l=2.6u
-xcn37 on37 0 cap_cmim w=2.6u l=2.6u
-xcp39 op39 0 cap_cmim w=2.6u l=2.6u
-xcn39 on39 0 cap_cmim w=2.6u l=2.6u
-xcp41 op41 0 cap_cmim w=2.6u l=2.6u
-xcn41 on41 0 cap_cmim w=2.6u l=2.6u
-xcp43 op43 0 cap_cmim w=2.6u l=2.6u
-xcn43 on43 0 cap_cmim w=2.6u l=2.6u
-xcp45 op45 0 cap_cmim w=2.6u l=2.6u
-xcn45 on45 0 cap_cmim w=2.6u l=2.6u
-xcp47 op47 0 cap_cmim w=2.6u l=2.6u
-xcn47 on47 0 cap_cmim w=2.6u l=2.6u
-xcp49 op49 0 cap_cmim w=2.6u l=2.6u
-xcn49 on49 0 cap_cmim w=2.6u l=2.6u
-xcp51 op51 0 cap_cmim w=2.6u l=2.6u
-xcn51 on51 0 cap_cmim w=2.6u l=2.6u
-xcp53 op53 0 cap_cmim w=2.6u l=2.6u
-xcn53 on53 0 cap_cmim w=2.6u l=2.6u
-xcp55 op55 0 cap_cmim w=2.6u l=2.6u
-xcn55 on55 0 cap_cmim w=2.6u l=2.6u
-xcp57 op57 0 cap_cmim w=2.6u l=2.6u
-xcn57 on57 0 cap_cmim w=2.6u l=2.6u
-xcp59 op59 0 cap_cmim w=2.6u l=2.6u
-xcn59 on59 0 cap_cmim w=2.6u l=2.6u
-xcp61 op61 0 cap_cmim w=2.6u l=2.6u
-xcn61 on61 0 cap_cmim w=2.6u l=2.6u
-xcp63 op63 0 cap_cmim w=2.6u l=2.6u
-xcn63 on63 0 cap_cmim w=2.6u l=2.6u
-xcp64 op64 0 cap_cmim w=2.6u l=2.6u
-xcn64 on64 0 cap_cmim w=2.6u l=2.6u
+* latch inputs
+xcp0 op0 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
+xcn0 on0 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
+xcp1 op1 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
+xcn1 on1 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
+xcp3 op3 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
+xcn3 on3 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
+xcp5 op5 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
+xcn5 on5 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
+xcp7 op7 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
+xcn7 on7 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
+xcp9 op9 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
+xcn9 on9 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
+xcp11 op11 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
+xcn11 on11 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
+xcp13 op13 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
+xcn13 on13 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
+xcp15 op15 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
+xcn15 on15 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
+xcp17 op17 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
+xcn17 on17 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
+xcp19 op19 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
+xcn19 on19 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
+xcp21 op21 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
+xcn21 on21 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
+xcp23 op23 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
+xcn23 on23 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
+xcp25 op25 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
+xcn25 on25 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
+xcp27 op27 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
+xcn27 on27 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
+xcp29 op29 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
+xcn29 on29 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
+xcp31 op31 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
+xcn31 on31 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
+xcp33 op33 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
+xcn33 on33 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
+xcp35 op35 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
+xcn35 on35 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
+xcp37 op37 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
+xcn37 on37 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
+xcp39 op39 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
+xcn39 on39 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
+xcp41 op41 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
+xcn41 on41 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
+xcp43 op43 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
+xcn43 on43 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
+xcp45 op45 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
+xcn45 on45 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
+xcp47 op47 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
+xcn47 on47 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
+xcp49 op49 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
+xcn49 on49 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
+xcp51 op51 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
+xcn51 on51 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
+xcp53 op53 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
+xcn53 on53 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
+xcp55 op55 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
+xcn55 on55 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
+xcp57 op57 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
+xcn57 on57 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
+xcp59 op59 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
+xcn59 on59 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
+xcp61 op61 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
+xcn61 on61 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
+xcp63 op63 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
+xcn63 on63 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
+xcp64 op64 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
+xcn64 on64 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
 
 .control
 set num_threads=1

@@ -80,3 +80,47 @@ clock edges, so both thresholds are set at half the supply. XSPICE bridges and d
 default to 1 ns of delay; every delay is set explicitly (10 ps and 20 ps). ngspice lowers the
 case of the quoted sim_args path, so the project path must be lower case when a deck names the
 compiled design directly (signoff links it into the run folder instead).
+
+Overdrive memory at ss_hot
+--------------------------
+
+The ``overdrive`` bench alternates full-scale overdrive with an input 4 mV above threshold 31
+and compares the latch-input difference at the strobe with that of a steady input. Without the
+equaliser the preamp output kept 3.4 mV (input-referred) of the previous overdrive at tt, as the
+second review predicted. With a 2 um equaliser the shift was -0.79 mV at tt but 2.9 mV at ss_hot,
+because the equaliser's on-resistance at 1.08 V and 85 C left part of the overdriven swing when
+the hold began. A 6 um equaliser, and a driver twice as wide for its gate line, brought the
+shift to -1.01 mV at ss_hot, -0.38 mV at tt, -0.44 mV at ss_cold and 0.03 mV at ff_cold
+(``signoff sim ... overdrive``, every corner).
+
+Operating point in hold
+-----------------------
+
+Benches whose clock started low found the operating point with the track-and-hold in hold, so
+the hold capacitors and boost nodes floated, and the operating point failed or fell back to a
+transient one. Every clocked bench now starts its clock high, so the operating point is found in
+track in fast mode, and ngspice's rshunt option (1 TOhm to ground at every node) keeps floating
+nodes defined. At 1 pA the droop it adds over a 8 ns hold is below 10 nV.
+
+Track-and-hold bootstrap
+------------------------
+
+The first bootstrap drove the switch gate to only 0.88 V above the input at tt, because the
+pull-up on the gate of the boost PMOS fought the turn-on device as tracking began and drained
+the boost capacitor. That pull-up was made weak and the boost capacitor enlarged to 1.2 pF.
+At hold start the gate pull-down then dragged the boost capacitor through the boost PMOS, which
+kicked the input through the bottom-plate switch while the main switch was still closed
+(8.3 mV common-mode and 2.0 mV differential pedestal at tt). A 40 fF capacitor from phib onto
+the boost PMOS gate now turns that device off first. A larger kick lagged the boost PMOS gate
+behind the bottom plate at track start and put 1.4 V across it, so the kick, the device and
+its keeper were sized together. The bottom-plate reset was at first driven from a delayed phase
+and stayed on as tracking began; it is now a NOR of phi and delayed phi.
+
+Track bandwidth at the slow corners
+-----------------------------------
+
+With the array load and the 50 ohm source the track bandwidth is 713 MHz at tt and 793 MHz at
+ff_cold, but 620 MHz at ss_cold and 589 MHz at ss_hot against 700 MHz (``th``, each corner). An
+ideal 5 ohm switch gives 982 MHz at ss_cold, so the switch is the limit. A 48 um switch reached
+686 MHz and pushed the differential pedestal to 1.21 mV at ff_cold, over its 1 mV budget, so the
+36 um switch was kept and the bandwidth row stays open.

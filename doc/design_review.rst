@@ -21,7 +21,8 @@ the plan, C1 to C3 from the second. Where a row is still open it stands in ``sig
        lost and HD3 at 119 MHz misses -45 dBc.
      - blocker
      - The NMOS gate is bootstrapped to the input plus AVDD while tracking; the PMOS and the
-       half-size dummies stay.
+       half-size dummies stay. On-resistance is 33 to 36 ohm at ss_cold and HD3 -52 dBc there;
+       track bandwidth is 620 MHz at ss_cold, short of 700 MHz and open.
      - ``th`` at ss_cold and ss_hot (on-resistance per side at 0.60, 0.80, 1.00 V, HD3);
        ``ramp_fast`` at every corner, codes counted after the pipeline is full.
    * - R2

@@ -60,10 +60,10 @@ XQ1N q1d strobe avss avss sg13_lv_nmos w=0.5u l=0.5u
 XQ2P q2d q1d avdd avdd sg13_lv_pmos w=1u l=0.5u
 XQ2N q2d q1d avss avss sg13_lv_nmos w=0.5u l=0.5u
 XQ5 avdd avss q2d d4 eqn outifa_clkgen_nand
-XQ6P eqd eqn avdd avdd sg13_lv_pmos w=2u l=0.13u
-XQ6N eqd eqn avss avss sg13_lv_nmos w=1u l=0.13u
-XQ7P eqb eqd avdd avdd sg13_lv_pmos w=8u l=0.13u $ 34 equaliser gates
-XQ7N eqb eqd avss avss sg13_lv_nmos w=4u l=0.13u
+XQ6P eqd eqn avdd avdd sg13_lv_pmos w=4u l=0.13u
+XQ6N eqd eqn avss avss sg13_lv_nmos w=2u l=0.13u
+XQ7P eqb eqd avdd avdd sg13_lv_pmos w=16u l=0.13u ng=2 $ 240 um of equaliser gates
+XQ7N eqb eqd avss avss sg13_lv_nmos w=8u l=0.13u ng=2
 
 * encoder clock, rising on the falling edge of cks
 XK1P dclk cks avdd avdd sg13_lv_pmos w=2u l=0.13u

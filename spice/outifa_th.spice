@@ -29,18 +29,19 @@ XM3P avdd gate_p top_p top_p sg13_lv_pmos w=12u l=0.13u ng=2 $ recharges the boo
 XM4P bottom_p bottom_reset avss avss sg13_lv_nmos w=6u l=0.13u $ grounds the bottom plate within the hold
 XM5P pass_p gate_p top_p top_p sg13_lv_pmos w=1u l=0.13u $ weak, fights xm6p only as tracking starts
 XM6P pass_p phi bottom_p avss sg13_lv_nmos w=2u l=0.13u $ turns xm8p on as tracking starts
-XM11P pass_p gate_p bottom_p avss sg13_lv_nmos w=0.5u l=0.5u $ weak, holds xm8p at avdd of vsg
-XM8P gate_p pass_p top_p top_p sg13_lv_pmos w=12u l=0.13u ng=2 $ switch gate at 90% 0.35 ns into the track at ss_cold
-XM9P bottom_p gate_p inp avss sg13_lv_nmos w=8u l=0.13u ng=2 $ bottom plate at the input within 0.4 ns at ss_cold
+XM11P pass_p gate_p bottom_p avss sg13_lv_nmos w=2u l=0.13u $ follows the bottom plate, vsg of xm8p within 1.32 V
+XM8P gate_p pass_p top_p top_p sg13_lv_pmos w=8u l=0.13u ng=2 $ switch gate at 90% 0.4 ns into the track at ss_cold
+XM9P bottom_p gate_p inp avss sg13_lv_nmos w=8u l=0.13u ng=2 $ bottom plate at the input within 0.5 ns at ss_cold
 XM7P gate_p avdd pull_p avss sg13_lv_nmos w=10u l=0.13u ng=2 $ keeps xm10p below avdd of drain-source
 XM10P pull_p phib avss avss sg13_lv_nmos w=10u l=0.13u ng=2 $ gate fall sets the sampling instant
 XWTP top_p avss cparasitic c=10f $ estimated n-well and wiring of the boost top plate
 XWGP gate_p avss cparasitic c=5f $ estimated wiring of the switch gate
 
-* The hold edge of phib lifts the gate of xm8p by about 0.7 V through xckp, so xm8p turns off before xm10p
-* pulls the switch gate down. Otherwise the boost capacitor is dragged down with the gate and kicks the
-* input through xm9p while the switch is still closed.
-XCKP pass_p phib cap_cmim w=6.3u l=6.3u $ 60 fF, lifts the gate of xm8p by 0.7 V
+* The hold edge of phib lifts the gate of xm8p through xckp, which weakens xm8p while xm10p pulls the switch
+* gate down. Otherwise the boost capacitor is dragged down with the gate and kicks the input through xm9p
+* while the switch is still closed. A larger xckp or a weaker xm11p lifts it further but lets the gate
+* of xm8p lag the bottom plate as tracking starts, which stresses xm8p beyond avdd.
+XCKP pass_p phib cap_cmim w=5.2u l=5.2u $ 40 fF, halves the common-mode pedestal
 
 * switch, negative side
 XMNN vhn gate_n inn avss sg13_lv_nmos w=36u l=0.13u ng=6 $ matched to xmnp
@@ -55,13 +56,13 @@ XM3N avdd gate_n top_n top_n sg13_lv_pmos w=12u l=0.13u ng=2 $ matched to xm3p
 XM4N bottom_n bottom_reset avss avss sg13_lv_nmos w=6u l=0.13u $ matched to xm4p
 XM5N pass_n gate_n top_n top_n sg13_lv_pmos w=1u l=0.13u $ matched to xm5p
 XM6N pass_n phi bottom_n avss sg13_lv_nmos w=2u l=0.13u $ matched to xm6p
-XM11N pass_n gate_n bottom_n avss sg13_lv_nmos w=0.5u l=0.5u $ matched to xm11p
-XM8N gate_n pass_n top_n top_n sg13_lv_pmos w=12u l=0.13u ng=2 $ matched to xm8p
+XM11N pass_n gate_n bottom_n avss sg13_lv_nmos w=2u l=0.13u $ matched to xm11p
+XM8N gate_n pass_n top_n top_n sg13_lv_pmos w=8u l=0.13u ng=2 $ matched to xm8p
 XM9N bottom_n gate_n inn avss sg13_lv_nmos w=8u l=0.13u ng=2 $ matched to xm9p
 XM7N gate_n avdd pull_n avss sg13_lv_nmos w=10u l=0.13u ng=2 $ matched to xm7p
 XM10N pull_n phib avss avss sg13_lv_nmos w=10u l=0.13u ng=2 $ matched to xm10p
 XWTN top_n avss cparasitic c=10f $ estimated n-well and wiring of the boost top plate
 XWGN gate_n avss cparasitic c=5f $ estimated wiring of the switch gate
-XCKN pass_n phib cap_cmim w=6.3u l=6.3u $ matched to xckp
+XCKN pass_n phib cap_cmim w=5.2u l=5.2u $ matched to xckp
 
 .ends outifa_th

@@ -1,0 +1,61 @@
+# Outifa
+
+Outifa is a 6-bit interpolating flash ADC hard macro on IHP SG13G2 (1.2 V sg13_lv devices,
+AVDD 1.08 to 1.32 V, 0 to 85 C). It digitises one receive channel of a wearable ultrasound patch
+at 250 MS/s, or at 62.5 MS/s in a low-power mode selected by the `mode` pin. The input is
+0.8 Vpp differential at a 0.8 V common mode, so one LSB is 12.5 mV.
+
+A bootstrapped track-and-hold samples onto cap_cmim hold capacitors that drive 32
+double-balanced differential-difference preamps directly. The preamps take their thresholds
+from a 64-unit rppd ladder, their outputs are joined by averaging resistors, and an end dummy
+at each end terminates the averaging network. 63 StrongARM latches compare either the two
+outputs of one preamp or one output each of two neighbours, so the preamps interpolate by two.
+A bubble-correcting encoder in SystemVerilog turns the thermometer code into binary and runs
+inside ngspice through d_cosim. No offset is trimmed.
+
+```
+inp,inn --50R--> outifa_th --vhp,vhn--> outifa_preamp_array --op/on--> outifa_latch_array --t[62:0]--> outifa_encoder --> code[5:0]
+reft,refb --50R--> outifa_ladder --taps--^        ^ tails, bleeds          ^ strobe                   ^ dclk
+clk --50R--> outifa_clkgen --phi,phib--> T/H, --eqb--> preamps, --strobe--> latches, --dclk--> encoder
+mode --> outifa_bias (x1 or x1/4) --> preamp tails and bleeds; mode --> array loads (x1 or x4); mode --> clkgen (clk or clk/4)
+```
+
+## Results
+
+Every figure below comes from the schematic (transistors with estimated wire loads; nothing is
+drawn yet) and names the run that made it. `sim` runs are `signoff sim signoff/outifa.toml BENCH
+--corner CORNER` on the commit that carries this table; the full sign-off over all corners is the
+CI run. The datasheet (doc/datasheet.rst) gives ports, timing and every figure.
+
+| Figure | Limit | Result | Source, run |
+|---|---|---|---|
+| Codes seen, fast-mode 128-sample ramp, tt | 64 | 64 | schematic, sim ramp_fast tt |
+| AVDD power, fast mode, tt (encoder excluded) | at most 14 mW | 12.64 mW (clock generator 0.84 mW) | schematic, sim ramp_fast tt |
+| Low-power 40-sample ramp, tt: first code, last code, reversals | 0, 63, 0 | 0, 63, 0 | schematic, sim ramp_lp tt |
+| AVDD power, low-power mode, tt | at most 4 mW | 3.51 mW (clock generator 0.23 mW) | schematic, sim ramp_lp tt |
+| DNL from latch-input zero crossings, fast mode, tt, 10 mismatch samples | within 0.5 LSB | see datasheet | schematic, sim dc_fast tt |
+| Bias core current 2 us after AVDD reaches 1.08 V, 0 and 85 C | at least 10 uA | 15.6 to 32.6 uA over all corners | schematic, sim bias_startup, each corner |
+
+Rows still open stand in `signoff/pending`: the error and noise model and the two model rows,
+the encoder's own bench and stock flow, the drawn preamp array and the four planted faults. The
+corner rows (`codes_fast`, the low-power rows and DNL at ss_hot, ss_cold and ff_cold, and the slice
+offset sigma) are judged by the CI run.
+
+## Use
+
+Two commands, from a clone:
+
+    make ramp    # the whole converter on the fast-mode ramp at tt: prints its codes and power (about an hour)
+    make test    # the project's tests, then signoff run on every configuration in signoff/
+
+`make test` is what CI runs (`.ci/run`, which also builds the Python environment and the
+encoder for d_cosim). `make netlists` rewrites the generated array and top-level netlists from
+`spice/generate.py`.
+
+## Tools
+
+The project needs ngspice 45 with its XSPICE code models and ivlng (Icarus under d_cosim),
+Icarus Verilog, Python 3 with numpy, scipy and pytest (installed by `make venv`), the IHP SG13G2
+PDK under `$PDK_ROOT`, and the `signoff` command, which runs the benches at every corner and
+judges them against `signoff/outifa.limits.toml`. Only a run whose last line is SIGNOFF PASS is
+signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
