@@ -1,7 +1,7 @@
 PYTHON = build/venv/bin/python
 RTL = rtl/outifa_encoder_cosim.sv rtl/outifa_encoder.sv
 
-.PHONY: all venv rtl netlists test ramp clean
+.PHONY: all venv rtl netlists test ramp plots clean
 
 all: venv rtl
 
@@ -29,3 +29,7 @@ ramp: all
 
 clean:
 	rm -rf build/rtl build/signoff
+
+plots: $(PYTHON)
+	build/venv/bin/pip install --quiet matplotlib
+	$(PYTHON) -m model.plots build/signoff/outifa/spec doc

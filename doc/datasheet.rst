@@ -88,38 +88,106 @@ codes are valid 2 us later.
 Figures
 -------
 
-Each figure comes from the schematic, with estimated wire loads, at the corner named; the
-runs are ``signoff sim signoff/outifa.toml BENCH --corner CORNER`` on this commit. Corners:
-tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, 0 C), ff_cold (1.32 V, 0 C), with the
-passives' worst case on the slow corners and best case on the fast one.
+Every figure comes from the schematic, with estimated wire loads, in one run: ``signoff run
+signoff/outifa.toml`` in CI on commit 7b803f6 (2026-12-20). Corners: tt (1.2 V, 27 C), ss_hot
+(1.08 V, 85 C), ss_cold (1.08 V, 0 C), ff_cold (1.32 V, 0 C), with the passives' worst case on
+the slow corners and best case on the fast one. Mismatch figures use the kit's mismatch models
+with signoff's fixed seeds.
 
-.. list-table::
+.. list-table:: Whole converter (``ramp_fast``, ``ramp_lp``)
    :header-rows: 1
 
    * - Figure
-     - Fast mode
-     - Low-power mode
-     - Run
-   * - Codes seen, full-scale ramp (128 or 40 samples), tt
-     - 64 of 64
-     - 34 of 40 samples, codes 0 to 63, no reversal
-     - ramp_fast tt, ramp_lp tt
-   * - AVDD power, tt, encoder excluded
-     - 12.64 mW
-     - 3.51 mW
-     - ramp_fast tt, ramp_lp tt
-   * - Clock generator share, tt
-     - 0.84 mW
-     - 0.23 mW
-     - ramp_fast tt, ramp_lp tt
-   * - Bias core current, 2 us after AVDD reaches 1.08 V
-     - 15.6 uA (ss, 0 C) to 32.6 uA (ff, 85 C)
-     - same core
-     - bias_startup, every corner
-   * - Preamp zero-crossing shift after a full-scale overdrive, tt
-     - -0.79 mV
-     - not run
-     - overdrive tt
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Codes seen, fast-mode 128-sample ramp
+     - 64
+     - 64
+     - 64
+     - 64
+   * - Low-power 40-sample ramp: first, last code, reversals
+     - 0, 63, 0
+     - 0, 63, 0
+     - 0, 63, 0
+     - 0, 63, 0
+   * - AVDD power, fast mode (mW)
+     - 12.74
+     - 11.13
+     - 8.46
+     - 15.82
+   * - of which clock generator (mW)
+     - 0.93
+     - 0.72
+     - 0.72
+     - 1.18
+   * - AVDD power, low-power mode (mW)
+     - 3.54
+     - 3.08
+     - 2.33
+     - 4.40
+   * - of which clock generator (mW)
+     - 0.25
+     - 0.20
+     - 0.20
+     - 0.32
+
+The power limits (14 mW and 4 mW) apply at tt only. The power moves with the constant-gm bias,
+whose current rises with temperature and falls at the slow corner.
+
+.. list-table:: Static linearity and matching
+   :header-rows: 1
+
+   * - Figure
+     - Result
+     - Limit
+   * - Largest DNL, fast mode, 10 samples at each corner
+     - 0.176 LSB (tt), 0.257 LSB (ss_hot), worst of 40 runs 0.257 LSB
+     - 0.5 LSB (stretch 0.3 LSB)
+   * - Largest DNL, low-power mode, tt, 10 samples
+     - 0.226 LSB
+     - 0.5 LSB
+   * - Edge DNL without mismatch, tt, fast and low-power mode
+     - 0.010 LSB and 0.021 LSB
+     - 0.1 LSB (the project's own)
+   * - Slice offset sigma, 30 samples, each corner and mode
+     - 2.91 to 3.84 mV, worst at ff_cold, fast mode
+     - 4.0 mV
+   * - Array gain at the latch inputs, fast mode
+     - 3.1 (tt), 2.8 (ss_hot)
+     - none (plan: 3 after averaging)
+
+.. list-table:: Blocks
+   :header-rows: 1
+
+   * - Figure
+     - Result
+     - Budget
+   * - T/H on-resistance at 0.60 V, each side
+     - 24 ohm (tt), 33 ohm (ss_cold), 36 ohm (ss_hot), 19 ohm (ff_cold)
+     - 100 ohm at ss_cold
+   * - T/H track bandwidth, 50 ohm source and array load
+     - 712 MHz (tt), 620 MHz (ss_cold), 589 MHz (ss_hot), 793 MHz (ff_cold)
+     - 700 MHz at the slow corners, missed
+   * - T/H HD3 at 119 MHz, -1 dBFS
+     - -47.7 dBc (tt), -52.4 dBc (ss_cold), -43.8 dBc (ss_hot), -52.8 dBc (ff_cold)
+     - -45 dBc at ss_cold
+   * - T/H differential pedestal at full scale
+     - 0.46 to 0.92 mV, worst at ff_cold
+     - 1 mV
+   * - Preamp zero-crossing shift after a full-scale overdrive
+     - -1.01 mV (ss_hot) to 0.03 mV (ff_cold)
+     - 1.25 mV (the project's own)
+   * - Bias core current 2 us after AVDD reaches 1.08 V, 0 and 85 C
+     - 15.6 uA (slow, 0 C) to 32.6 uA (fast, 85 C), settled within 0.01%
+     - at least 10 uA
+
+.. image:: ramp_fast_tt.png
+.. image:: dnl_fast_tt.png
+
+Both plots are drawn by ``make plots`` (model/plots.py) from the records of the run above: the
+codes of the fast-mode ramp at tt, and the DNL of mismatch sample 1 at tt.
 
 Not run
 -------

@@ -13,8 +13,9 @@ ss_hot in a DC sweep of one preamp. The cause is output conductance: each output
 the drains of two input devices (35 uS each at L = 0.5 um) and a bleed at the edge of saturation
 (37 uS), against 143 uS for R_L, so the node resistance is about 4 kOhm rather than 7 kOhm.
 Longer input devices lose as much gm/Id as they gain in output resistance at equal area. The
-gain was left at about 3. The array's latch-input gain is 3.1 to 3.2 at tt (``dc_fast``), and
-the slice offset row stays within its limit (see ``slice_offset``).
+gain was left at about 3. The array's latch-input gain is 3.1 at tt and 2.8 at ss_hot
+(``dc_fast``), and the slice offset sigma is at most 3.84 mV against 4.0 mV in the CI run of
+commit 7b803f6, a thin margin that the latch note below explains.
 
 Bias core stuck in triode
 -------------------------
@@ -39,7 +40,10 @@ Phase alignment of phi and phib
 
 The two track-and-hold phases cross within 15 to 27 ps at tt and ff_cold but up to 73 ps apart
 at ss_cold, against 10 ps in the plan. A matched pass gate in the phib path and cross-coupled
-inverters between the two drivers were not enough at the slow corner. This is still open.
+inverters between the two drivers were not enough at the slow corner. These figures are from the
+clock generator alone with lumped loads; with the track-and-hold's own load and drivers sized like
+the clock generator's, the ``th`` bench saw 8 to 10 ps at tt. No bench measures the alignment in
+the full chip yet, so it stays open and listed.
 
 Held input pulled toward mid-scale during hold
 ----------------------------------------------
@@ -62,13 +66,21 @@ codes 0 to 63.
 Full-chip CPU time
 ------------------
 
-The first 20-cycle full-chip run at tt took 990 s, 49 s a cycle, against 8 s in the plan. It
-took 718 timepoints a cycle at reltol = 1e-4 and a maximum step of 20 ps, and ngspice also
-lowers trtol to 1 when XSPICE devices are present. Each PSP evaluation costs about 9 us. With
-reltol = 1e-3 and a maximum step of 250 ps in the ramp benches, a cycle takes 22 to 32 s,
-depending on the load of the machine. Raising trtol back to 7 (``xtrtol``) halves that
-again, but ngspice then rejects timepoints after the encoder has already advanced, and
-d_cosim stops with "time reversal in Icarus Shim VPI", so trtol stays at 1.
+The first 20-cycle full-chip run at tt (with a stand-in track-and-hold) took 990 s, 49 s a
+cycle, against 8 s in the plan. It took 718 timepoints a cycle at reltol = 1e-4 with a maximum
+step of 20 ps, and ngspice lowers trtol to 1 whenever XSPICE devices are present. Each PSP
+evaluation costs about 9 us. The ramp benches now run at reltol = 1e-3 with a maximum step of
+250 ps; a 20-cycle run with the final track-and-hold then took 9.7 minutes, 29 s a cycle, of
+which a quarter of the timepoints are rejected and recomputed. Raising trtol back to 7
+(``xtrtol``) would halve that, but ngspice then rejects timepoints after the encoder has
+already advanced, and d_cosim stops with "time reversal in Icarus Shim VPI"; trapezoidal
+integration at reltol = 2e-3 did the same. So trtol stays at 1.
+
+The budget is rescaled to 30 s a fast-mode cycle. In the CI run of commit 7b803f6, with the
+eight ramp runs and two other simulations sharing 8 cores, ``ramp_fast`` took 63 to 70 minutes
+a corner and ``ramp_lp`` 45 to 48 minutes, and the whole CI run 81 minutes. Each ramp bench
+sets ``minutes = 150``. The DC sweeps take about a minute each with their latch load, and a
+slice run about 30 s.
 
 Encoder under d_cosim
 ---------------------
@@ -124,3 +136,20 @@ ff_cold, but 620 MHz at ss_cold and 589 MHz at ss_hot against 700 MHz (``th``, e
 ideal 5 ohm switch gives 982 MHz at ss_cold, so the switch is the limit. A 48 um switch reached
 686 MHz and pushed the differential pedestal to 1.21 mV at ff_cold, over its 1 mV budget, so the
 36 um switch was kept and the bandwidth row stays open.
+
+Latch offset and hysteresis
+---------------------------
+
+The slice bench (``slice_offset``) ramps the input in three passes of decreasing step around the
+preamp zero crossing and reports the midpoint of the first high and last low decision. Two latch
+faults showed up in it. The latch holds its last decision over about +-10 mV at its inputs
+(+-2.9 mV at the slice input, tt, fast mode) because the NAND set-reset latch loads the two
+StrongARM outputs differently depending on its stored state. Equal inverters between the
+StrongARM outputs and the set-reset latch removed it in a trial copy (threshold from +3.0 mV to
+-0.1 mV at tt). The latch offset alone is 8.7 mV sigma (10 samples, tt) against the 3.5 mV budget,
+because the 2 um x 0.13 um regeneration devices (7.6 mV of threshold sigma each) were left out of
+the budget; four times their area gave 5.5 mV for the same draws. With 30 fixed-seed samples the
+slice sigma is 3.63 mV at tt, 3.28 mV at ss_hot and 3.74 mV at ss_cold in fast mode, and 2.9 to
+3.1 mV in low-power mode, so the row is met, but earlier sets of draws on earlier netlists gave
+4.1 to 4.4 mV. Both latch fixes add devices to the full-chip runs and are left for the mismatch
+work that follows this first cut.

@@ -56,8 +56,8 @@ the plan, C1 to C3 from the second. Where a row is still open it stands in ``sig
    * - R6
      - Clock generator power with a large plain switch is about 2 mW.
      - major
-     - With the bootstrapped switch the clock generator, switch drivers included, stays near
-       0.85 mW at tt.
+     - With the bootstrapped switch the clock generator, switch drivers included, takes 0.93 mW
+       at tt in fast mode.
      - ``power_fast``, ``power_lp``; ``ramp_fast`` prints ``clkgen_power_mw``
    * - C1
      - Fast mode, ss_hot: the preamp output node is near 100 fF and settles with a 0.6 to 0.7 ns
@@ -66,14 +66,16 @@ the plan, C1 to C3 from the second. Where a row is still open it stands in ``sig
      - major
      - A PMOS equaliser across each preamp's outputs, dummies included, is closed from 0.5 ns
        after the strobe until the hold begins, so every hold starts from a zero difference.
-     - ``ramp_fast`` at every corner; not yet shown apart from the ramp, listed
+     - ``overdrive_recovery`` (the project's own row, every corner): -1.01 to 0.03 mV against
+       +-1.25 mV; 3.4 mV at tt without the equaliser
    * - C2
      - No positive termination resistor can null the edge error when the dummy has the output
        resistance of a normal preamp, since R_dummy + R_T must equal R_A/2.
      - major
      - Each end dummy is four preamp cells wide, so its output resistance is a quarter of a
        preamp's and equals R_A/2 with R_A at half the preamp output resistance. R_T is a
-       200 ohm rppd kept for trimming.
+       200 ohm rppd kept for trimming. Edge DNL without mismatch is 0.010 LSB (fast) and
+       0.021 LSB (low power) at tt.
      - ``edge_dnl_tt``: edge DNL printed by ``dc_fast`` and ``dc_lp``
    * - C3
      - Power-up: codes were declared valid four ``dclk`` cycles after ``rst_n`` rises, before the

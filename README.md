@@ -23,34 +23,41 @@ mode --> outifa_bias (x1 or x1/4) --> preamp tails and bleeds; mode --> array lo
 ## Results
 
 Every figure below comes from the schematic (transistors with estimated wire loads; nothing is
-drawn yet) and names the run that made it. `sim` runs are `signoff sim signoff/outifa.toml BENCH
---corner CORNER` on the commit that carries this table; the full sign-off over all corners is the
-CI run. The datasheet (doc/datasheet.rst) gives ports, timing and every figure.
+drawn yet) and from one run: `signoff run signoff/outifa.toml` in CI on commit 7b803f6
+(2026-12-20), whose circuits and benches are those of this tree. Its verdict was SIGNOFF OPEN
+after 81 minutes. Corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, 0 C) and
+ff_cold (1.32 V, 0 C). The datasheet (doc/datasheet.rst) gives ports, timing and every figure.
 
-| Figure | Limit | Result | Source, run |
+| Figure | Limit | Result | Source |
 |---|---|---|---|
-| Codes seen, fast-mode 128-sample ramp, tt | 64 | 64 | schematic, sim ramp_fast tt |
-| AVDD power, fast mode, tt (encoder excluded) | at most 14 mW | 12.64 mW (clock generator 0.84 mW) | schematic, sim ramp_fast tt |
-| Low-power 40-sample ramp, tt: first code, last code, reversals | 0, 63, 0 | 0, 63, 0 | schematic, sim ramp_lp tt |
-| AVDD power, low-power mode, tt | at most 4 mW | 3.51 mW (clock generator 0.23 mW) | schematic, sim ramp_lp tt |
-| DNL from latch-input zero crossings, fast mode, tt, 10 mismatch samples | within 0.5 LSB | see datasheet | schematic, sim dc_fast tt |
-| Bias core current 2 us after AVDD reaches 1.08 V, 0 and 85 C | at least 10 uA | 15.6 to 32.6 uA over all corners | schematic, sim bias_startup, each corner |
+| Codes seen, fast-mode 128-sample full-scale ramp | 64 at every corner | 64 at every corner | schematic |
+| Low-power 40-sample ramp: first code, last code, reversals | 0, 63, 0 | 0, 63, 0 at every corner | schematic |
+| Largest DNL, latch-input zero crossings, fast mode, 10 mismatch samples | 0.5 LSB | 0.257 LSB (ss_hot) | schematic |
+| Largest DNL, low-power mode, tt, 10 mismatch samples | 0.5 LSB | 0.226 LSB | schematic |
+| Slice offset sigma, 30 mismatch samples, both modes | 4.0 mV | 3.84 mV (ff_cold, fast) | schematic |
+| AVDD power, fast mode, tt, encoder excluded | 14 mW | 12.74 mW (clock generator 0.93 mW) | schematic |
+| AVDD power, low-power mode, tt | 4 mW | 3.54 mW (clock generator 0.25 mW) | schematic |
+| Bias core current 2 us after AVDD reaches 1.08 V, 0 and 85 C | at least 10 uA | 15.6 to 32.6 uA | schematic |
+| Model SNDR at the slow corners, and model against transistors | 33.5 dB, 1.5 dB | not built | none |
 
-Rows still open stand in `signoff/pending`: the error and noise model and the two model rows,
-the encoder's own bench and stock flow, the drawn preamp array and the four planted faults. The
-corner rows (`codes_fast`, the low-power rows and DNL at ss_hot, ss_cold and ff_cold, and the slice
-offset sigma) are judged by the CI run.
+![Fast-mode ramp at tt](doc/ramp_fast_tt.png) ![DNL at tt](doc/dnl_fast_tt.png)
+
+Rows still open stand in `signoff/pending`: the error and noise model with its two rows, the
+encoder's own bench and stock flow, the drawn preamp array, the four planted faults, and the
+track-and-hold bandwidth at the slow corners (589 MHz at ss_hot against 700 MHz), which is one
+of the project's own rows.
 
 ## Use
 
 Two commands, from a clone:
 
     make ramp    # the whole converter on the fast-mode ramp at tt: prints its codes and power (about an hour)
-    make test    # the project's tests, then signoff run on every configuration in signoff/
+    make test    # the project's tests, then signoff run on every configuration in signoff/ (about 80 minutes on 8 cores)
 
 `make test` is what CI runs (`.ci/run`, which also builds the Python environment and the
-encoder for d_cosim). `make netlists` rewrites the generated array and top-level netlists from
-`spice/generate.py`.
+encoder for d_cosim). `make netlists` rewrites the generated ladder, array and top-level
+netlists from `spice/generate.py`, and `make plots` redraws the two plots from the records of the
+last `make test`.
 
 ## Tools
 
