@@ -31,6 +31,8 @@ def read(path, columns=(), rows=2, scale=None):
     except (OSError, UnicodeDecodeError) as error:
         raise RecordError(f"{path}: can't be read ({error})") from None
 
+    if text and not text.endswith("\n"):
+        raise RecordError(f"{path}: the last line has no line end, so the record was cut short")
     lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
     if not lines or all(_float(field) is not None for field in lines[0][1]):
         raise RecordError(f"{path}: no header line of column names")

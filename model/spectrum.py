@@ -2,6 +2,15 @@ from dataclasses import dataclass
 from math import gcd
 
 import numpy as np
+from scipy.optimize import minimize_scalar
+
+# A harmonic or error with no power at all (an ideal quantiser has no even harmonics) is
+# printed at this floor rather than as minus infinity.
+FLOOR_DB = -300
+
+# The tone must lie on its bin to within this fraction of a bin, or its leakage would be
+# counted as error (0.002 of a bin leaks about -49 dBc).
+BIN_TOLERANCE = 0.002
 
 
 @dataclass(frozen=True)
@@ -27,6 +36,25 @@ def bin_powers(samples):
     return power
 
 
+def tone_bin(samples, signal_bin):
+    """Frequency in bins of the sine, within half a bin of signal_bin, that fits the record best."""
+    index = np.arange(len(samples))
+
+    def residual(frequency):
+        angle = 2 * np.pi * frequency * index / len(samples)
+        basis = np.column_stack([np.sin(angle), np.cos(angle), np.ones(len(samples))])
+        weights, *_ = np.linalg.lstsq(basis, samples, rcond=None)
+        return np.sum((samples - basis @ weights) ** 2)
+
+    found = minimize_scalar(residual, bounds=(signal_bin - 0.5, signal_bin + 0.5), method="bounded",
+                            options={"xatol": 1e-6})
+    return found.x
+
+
+def decibels(ratio):
+    return max(10 * np.log10(ratio), FLOOR_DB) if ratio > 0 else FLOOR_DB
+
+
 def analyse(samples, length, signal_bin):
     """Signal power, SNDR, HD2, HD3 and SFDR of a coherent record, with no window."""
     samples = np.asarray(samples, dtype=float)
@@ -43,14 +71,19 @@ def analyse(samples, length, signal_bin):
     signal = power[signal_bin]
     if signal == 0:
         raise ValueError(f"no signal in bin {signal_bin}")
+    largest = int(np.argmax(power[1:])) + 1
+    if largest != signal_bin:
+        raise ValueError(f"the largest tone is in bin {largest}, not in the signal bin {signal_bin}")
+    offset = tone_bin(samples, signal_bin) - signal_bin
+    if abs(offset) > BIN_TOLERANCE:
+        raise ValueError(f"the tone lies {offset:+.4f} of a bin from bin {signal_bin}, so the record is not coherent")
+
     rest = power.copy()
     rest[[0, signal_bin]] = 0
-
-    with np.errstate(divide="ignore"):
-        return Tone(
-            signal_power=signal,
-            sndr_db=10 * np.log10(signal / rest.sum()),
-            hd2_dbc=10 * np.log10(power[harmonic_bin(2, signal_bin, length)] / signal),
-            hd3_dbc=10 * np.log10(power[harmonic_bin(3, signal_bin, length)] / signal),
-            sfdr_db=10 * np.log10(signal / rest.max()),
-        )
+    return Tone(
+        signal_power=signal,
+        sndr_db=-decibels(rest.sum() / signal),
+        hd2_dbc=decibels(power[harmonic_bin(2, signal_bin, length)] / signal),
+        hd3_dbc=decibels(power[harmonic_bin(3, signal_bin, length)] / signal),
+        sfdr_db=-decibels(rest.max() / signal),
+    )

@@ -126,6 +126,10 @@ def test_truncated_record_fails(tmp_path, capsys):
 
     record.write_text("\n".join(lines)[:-30])
     status, figures, error = run(capsys, record, "--skip", 4, "--count", 128, "--vdd", 1.2)
+    assert status != 0 and figures == {} and "cut short" in error
+
+    record.write_text("\n".join(lines)[:-30] + "\n")
+    status, figures, error = run(capsys, record, "--skip", 4, "--count", 128, "--vdd", 1.2)
     assert status != 0 and figures == {} and "fields" in error
 
 

@@ -37,13 +37,15 @@ def test_dc_sweep_scale(tmp_path):
     (GOOD.replace("6.00000000e-01", "6.0000000Oe-01"), "line 3: '6.0000000Oe-01' in column v(dclk) is not a finite"),
     (GOOD.replace("6.00000000e-01", "nan"), "line 3: 'nan'"),
     (GOOD.replace("-2.50000000e-01", "inf"), "line 3: 'inf'"),
-    (GOOD[:-20], "line 4: 2 fields under 3 column names"),
+    (GOOD[:-20] + "\n", "line 4: 2 fields under 3 column names"),
     (GOOD.replace(" 2.00000000e-09", " 1.00000000e-09"), "line 4: the scale time does not increase"),
     (GOOD.replace(" 2.00000000e-09", " 0.50000000e-09"), "line 4: the scale time does not increase"),
     (GOOD.replace("d17", "v(dclk)"), "v(dclk) appears twice"),
     (GOOD.replace("d17", "d18"), "no column d17"),
     (GOOD.replace("time", "v-sweep"), "the scale is v-sweep, not time"),
-    ("\n".join(GOOD.splitlines()[:3]), "2 rows, at least 3 needed"),
+    ("\n".join(GOOD.splitlines()[:3]) + "\n", "2 rows, at least 3 needed"),
+    (GOOD[:-9], "the last line has no line end"),
+    (GOOD[:-1], "the last line has no line end"),
 ])
 def test_bad_record_fails(tmp_path, text, message):
     with pytest.raises(records.RecordError, match=re.escape(message)):

@@ -67,7 +67,48 @@ def test_ideal_six_bit_quantiser():
 
     with pytest.raises(ValueError, match="coprime"):
         spectrum.analyse(held, length, 60)
-    assert spectrum.analyse(held, length, 59).sndr_db < 0
+    with pytest.raises(ValueError, match="largest tone is in bin 61"):
+        spectrum.analyse(held, length, 59)
+
+
+def test_odd_harmonics_only():
+    result = spectrum.analyse(tone(128, 61, hd3_dbc=-45), 128, 61)
+    assert result.hd2_dbc == spectrum.FLOOR_DB
+    assert result.hd3_dbc == pytest.approx(-45, abs=1e-6)
+    assert result.sndr_db == pytest.approx(45, abs=1e-6)
+
+
+def test_pure_tone_prints_at_the_floor():
+    result = spectrum.analyse(tone(128, 61), 128, 61)
+    assert 250 < result.sndr_db <= -spectrum.FLOOR_DB
+    assert 250 < result.sfdr_db <= -spectrum.FLOOR_DB
+    assert result.hd2_dbc < -250 and result.hd3_dbc < -250
+
+
+def test_ideal_quantiser_has_no_even_harmonics():
+    # sampled half a sample off the zero crossings, so the quantised record is exactly odd
+    lsb = 0.8 / 64
+    sine = tone(128, 61, 0.4 * 10 ** (-1 / 20), phase=np.pi * 61 / 128)
+    held = (np.clip(np.floor((sine + 0.4) / lsb), 0, 63) + 0.5) * lsb - 0.4
+    result = spectrum.analyse(held, 128, 61)
+    assert result.hd2_dbc == spectrum.FLOOR_DB
+    assert 37.5 < result.sndr_db < 38.5
+
+
+def off_bin(length, frequency):
+    return 0.4 * np.sin(2 * np.pi * frequency * np.arange(length) / length + 0.3)
+
+
+@pytest.mark.parametrize("frequency", [61.45, 61.3, 60.9, 61.01, 61.003])
+def test_tone_off_its_bin_is_refused(frequency):
+    with pytest.raises(ValueError, match="not coherent"):
+        spectrum.analyse(off_bin(128, frequency), 128, 61)
+
+
+@pytest.mark.parametrize("frequency, signal_bin", [(59, 61), (63, 61), (61, 59)])
+def test_tone_at_another_bin_is_refused(frequency, signal_bin):
+    with pytest.raises(ValueError, match=f"largest tone is in bin {frequency}"):
+        spectrum.analyse(off_bin(128, frequency), 128, signal_bin)
 
 
 @pytest.mark.parametrize("samples, length, signal_bin, message", [
