@@ -10,7 +10,8 @@
 .csparam tstop={tstop} tcount={tcount} supply={vdd}
 
 * full-chip runs are too long at the kit's usual tolerances, so the truncation error is relaxed here
-.options reltol=1e-3
+* KLU gives the same waveforms in less time; it must stay out of .noise decks
+.options reltol=1e-3 klu
 
 * supply, mode, reset
 vavdd avdd 0 {vdd}
@@ -37,6 +38,8 @@ xdut avdd 0 inp inn reft refb clk mode rst_n code0 code1 code2 code3 code4 code5
 
 .control
 set num_threads=1
+* ngspice lowers trtol to 1 whenever an XSPICE device is present, which doubles the time points
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 * the clock generator's share is the sum of its pmos devices that source from avdd, so this list follows outifa_clkgen

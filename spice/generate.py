@@ -85,9 +85,12 @@ def latch_array():
     for j in range(1, 64):
         plus, minus = (f"op{j}", f"on{j}") if j % 2 else (f"op{j - 1}", f"on{j + 1}")
         lines.append(f"XL{j} avdd avss {plus} {minus} strobe t{j - 1} tb{j - 1} outifa_latch")
-    lines += ["", "* dummies load the end preamps and the end dummies like their neighbours",
+    lines += ["", "* dummies give the end preamps and both outputs of each end dummy two latch inputs each",
+              "* The fifth input at each end is grounded, because five inputs can't be paired among three nodes.",
               "XD0 avdd avss op0 on1 strobe dq0 dqb0 outifa_latch",
               "XD1 avdd avss on0 op0 strobe dq1 dqb1 outifa_latch",
+              "XD2 avdd avss on0 avss strobe dq2 dqb2 outifa_latch",
+              "XD62 avdd avss op64 avss strobe dq62 dqb62 outifa_latch",
               "XD63 avdd avss op63 on64 strobe dq63 dqb63 outifa_latch",
               "XD64 avdd avss op64 on64 strobe dq64 dqb64 outifa_latch",
               "", ".ends outifa_latch_array", ""]
@@ -117,7 +120,10 @@ def adc():
              "XWPB phib avss cparasitic c=30f",
              "XWEQ eqb avss cparasitic c=100f $ estimate, 400 um along the array",
              "XWBN ibn avss cparasitic c=50f $ estimate, bias to array",
-             "XWBP ibp avss cparasitic c=50f"]
+             "XWBP ibp avss cparasitic c=50f",
+             "XWDC dclk avss cparasitic c=30f $ estimate, 150 um to the encoder and its clock buffer",
+             *(f"XWT{bit} t{bit} avss cparasitic c=12f" + " $ estimate, 100 um to the encoder and a flop input" * (bit == 0)
+               for bit in range(63))]
     for j in (0, *POSITIONS, 64):
         lines.append(f"XWP{j} op{j} avss cparasitic c=8f" + " $ estimate, 40 um from preamp to latches" * (j == 0))
         lines.append(f"XWN{j} on{j} avss cparasitic c=8f")

@@ -24,6 +24,10 @@ ainputs
 .model encoder_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
 
 * encoder
+* The output delay is longer than the largest time step of the full-chip runs (250 ps). With a
+* shorter one, an output of the encoder truncates the analog step back to the encoder's own time,
+* and when ngspice then rejects that step, Icarus is asked to go back in time and reports a time
+* reversal.
 * ivlng takes the nodes of each port most significant bit first, in the port order of
 * outifa_encoder_cosim (clk, rst_n, therm_high, therm_low, code).
 aencoder
@@ -35,7 +39,7 @@ aencoder
 + [code5_d code4_d code3_d code2_d code1_d code0_d]
 + encoder_logic
 .model encoder_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/outifa_encoder.vvp"]
-+ delay=10p
++ delay=300p
 
 * output bridges
 aoutputs [code5_d code4_d code3_d code2_d code1_d code0_d] [code5 code4 code3 code2 code1 code0] encoder_out
