@@ -6,7 +6,7 @@ outifa preamp recovery from a full-scale overdrive in the sample before
 .csparam above={above}
 
 * same tolerance as the full-chip runs
-.options reltol=1e-3
+.options reltol=1e-3 klu
 
 * supply, mode, references and clock from 50 ohm
 * the clock starts high, so that the operating point is found in track with the held nodes driven
