@@ -69,19 +69,26 @@ Full-chip CPU time
 The first 20-cycle full-chip run at tt (with a stand-in track-and-hold) took 990 s, 49 s a
 cycle, against 8 s in the plan. It took 718 timepoints a cycle at reltol = 1e-4 with a maximum
 step of 20 ps, and ngspice lowers trtol to 1 whenever XSPICE devices are present. Each PSP
-evaluation costs about 9 us. The ramp benches now run at reltol = 1e-3 with a maximum step of
-250 ps; a 20-cycle run with the final track-and-hold then took 9.7 minutes, 29 s a cycle, of
-which a quarter of the timepoints are rejected and recomputed. Raising trtol back to 7
-(``xtrtol``) would halve that, but ngspice then rejects timepoints after the encoder has
-already advanced, and d_cosim stops with "time reversal in Icarus Shim VPI"; trapezoidal
-integration at reltol = 2e-3 did the same. So trtol stays at 1.
+evaluation costs about 9 us. The ramp benches run at reltol = 1e-3 with a maximum step of
+250 ps; a 20-cycle run with the final track-and-hold then took 9.7 minutes, 29 s a cycle. In the
+CI run of commit 7b803f6 ``ramp_fast`` took 63 to 70 minutes a corner and the whole CI run
+81 minutes.
 
-The budget is rescaled to 30 s a fast-mode cycle. In the CI run of commit 7b803f6, with the
-eight ramp runs and two other simulations sharing 8 cores, ``ramp_fast`` took 63 to 70 minutes
-a corner and ``ramp_lp`` 45 to 48 minutes, and the whole CI run 81 minutes. Each ramp bench
-sets ``minutes = 150``. The DC sweeps take about a minute each with their latch load, and a
-slice run about 30 s.
+Raising trtol back to 7 (``set xtrtol=7``) made Icarus report a time reversal every few
+cycles. The cause was the encoder's 10 ps output delay under d_cosim, shorter than the analog
+step. When the encoder's output changes inside an accepted step, d_cosim cuts that step back to
+3 ps after the encoder's own time. If ngspice then rejects the shortened step, the next attempt
+lies before the time that Icarus has already reached. With the output delay at 300 ps, longer
+than the largest step, an output is always scheduled ahead and no step is cut back. The codes
+still change 0.3 ns after the rising edge of dclk, far from the mid-period instant at which
+they are read.
 
+With that delay, trtol at 7 and ``.options klu``, a 9-cycle fast-mode run at tt took 158 s of
+CPU against 308 s before (1,114 accepted timepoints against 2,241), on the same netlists, with
+the same codes and power within 0.01% and no error line; trtol at 7 with the old delay gave two
+time-reversal errors in the same run. A 13-sample low-power run at tt took 451 s with no error
+line. KLU alone gave 0.85 of the time in the overdrive bench (0.78 there, the same shift to
+0.1 uV).
 Encoder under d_cosim
 ---------------------
 
@@ -89,7 +96,8 @@ Icarus under d_cosim (ivlng) carries at most 32 bits a port and silently garbles
 so the wrapper has one port a signal group rather than one input vector. The adc_bridge gives
 an unknown value between its in_low and in_high, and the encoder took 0 to x to 1 as two
 clock edges, so both thresholds are set at half the supply. XSPICE bridges and d_cosim each
-default to 1 ns of delay; every delay is set explicitly (10 ps and 20 ps). ngspice lowers the
+default to 1 ns of delay, so every delay is set explicitly (10 ps in the input bridges, 300 ps in
+d_cosim for the reason in the note above, 20 ps edges out). ngspice lowers the
 case of the quoted sim_args path, so the project path must be lower case when a deck names the
 compiled design directly (signoff links it into the run folder instead).
 
@@ -153,3 +161,22 @@ slice sigma is 3.63 mV at tt, 3.28 mV at ss_hot and 3.74 mV at ss_cold in fast m
 3.1 mV in low-power mode, so the row is met, but earlier sets of draws on earlier netlists gave
 4.1 to 4.4 mV. Both latch fixes add devices to the full-chip runs and are left for the mismatch
 work that follows this first cut.
+
+Dummy latch loads
+-----------------
+
+The four dummy latches loaded op0 and on64 twice but on0 and op64 once, so each end dummy's two
+outputs carried unequal kickback. Each end now has three dummy latches, so that the end preamp's
+outer output and both outputs of the end dummy see two latch inputs each. Five inputs can't be
+shared in pairs among three nodes, so the sixth input at each end is grounded. The array has 69
+latches.
+
+Bias start-up over other supply ramps
+-------------------------------------
+
+The start-up row was shown for a 10 us supply ramp only. With a 1 ms ramp, AVDD is still
+rising 2 us after it passes 1.08 V, and the core current there (18.2 uA at tt and 0 C) lay
+3.9% under its value at 1.2 V, which the bench took as a settling error. The core follows the
+supply at about 33% a volt, so the bench now compares the current with a DC sweep of the same
+circuit at the supply of that instant. The core is settled within 0.01% for 100 ns, 10 us and
+1 ms ramps at 0 and 85 C (``bias_startup``, tt, and the crossings).
