@@ -1,9 +1,9 @@
 PYTHON = build/venv/bin/python
 RTL = rtl/outifa_encoder_cosim.sv rtl/outifa_encoder.sv
 
-.PHONY: all venv rtl netlists test ramp plots clean
+.PHONY: all venv rtl layout netlists test ramp quick crossings plots clean
 
-all: venv rtl
+all: venv rtl layout
 
 venv: $(PYTHON)
 
@@ -17,15 +17,43 @@ build/rtl/outifa_encoder.vvp: $(RTL)
 	mkdir -p $(@D)
 	iverilog -g2012 -s outifa_encoder_cosim -o $@ $(RTL)
 
+# redrawn on every call, so a patched script never meets an older GDS
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/outifa_preamp_array.raw.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+		layout/outifa_preamp_array.tcl > build/layout/magic.log 2>&1
+	$(or $(PYTHON_EXE),python3) layout/extblock.py build/layout/outifa_preamp_array.raw.gds \
+		build/layout/outifa_preamp_array.gds outifa_preamp_array
+
 netlists: $(PYTHON)
 	$(PYTHON) spice/generate.py spice
 
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 test: all
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/outifa.toml
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 ramp: all
 	signoff sim signoff/outifa.toml ramp_fast --corner tt
+
+quick: all
+	signoff sim bench/design.toml ramp_short --corner tt
+
+CROSSINGS = ff_hot_low ss_cold_bcs ss_hot_bcs ff_cold_wcs
+CROSSING_BENCHES = bias_startup mode_change slice_offset overdrive dc_fast th clkgen
+
+crossings: all
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+		signoff sim bench/design.toml $$bench --corner $$corner --samples 0 -j 2 \
+			--out build/crossings/$$corner-$$bench > build/crossings/$$corner-$$bench.log 2>&1; \
+		tail -n 20 build/crossings/$$corner-$$bench.log | grep -E '^row|not measured|Error'; \
+	done; done
+
+offset-long:
+	signoff sim signoff/outifa.toml slice_offset --corner ss_cold --at mode=1 --samples 200 -j 2 --out build/offset_long
 
 clean:
 	rm -rf build/rtl build/signoff
