@@ -2,22 +2,14 @@ outifa slice offset, one preamp and one latch at preamp position 31
 
 .param mode=1
 .param period={mode > 0.5 ? 4n : 16n}
-.param threshold=-12.5m coarse=24m medium=4m fine=1.2m settle=2 steps=10
-.param jump={(settle-1)*period} rampstart={(settle+0.25)*period} rampend={rampstart+steps*period}
-.param tstop={(settle+steps+1)*period} maxstep=1n
+.param threshold=-12.5m span=8m resolution=40u cycles=48
+.param tstop={(cycles+1)*period} maxstep=1n
 .csparam period={period}
 .csparam tstop={tstop}
 .csparam maxstep={maxstep}
-.csparam jump={jump}
-.csparam jumpend={jump+50p}
-.csparam rampstart={rampstart}
-.csparam rampend={rampend}
-.csparam threshold={threshold}
-.csparam coarse={coarse}
-.csparam medium={medium}
-.csparam fine={fine}
-.csparam settle={settle}
-.csparam steps={steps}
+.csparam span={span}
+.csparam resolution={resolution}
+.csparam cycles={cycles}
 .csparam vhalf={vdd/2}
 
 vavdd avdd 0 {vdd}
@@ -34,12 +26,8 @@ rrefb refbsource refb 50 $ source impedance
 
 * differential input at 0.8 V common mode
 vcm cm 0 0.8
-* vcentre is moved onto the preamp zero crossing before the first ramp and onto the
-* result of each ramp before the next, so each ramp spans only what is still unknown
 vcentre centre 0 {threshold}
-* every ramp starts from well below the threshold, because the latch holds its last
-* decision over a few millivolts
-vramp vd centre dc 0 pwl(0 {-coarse} {rampstart} {-coarse} {rampend} {coarse})
+vstep vd centre dc 0 pwl(0 0)
 einp inpsource cm vd 0 0.5
 einn innsource cm vd 0 -0.5
 rinp inpsource inp 50 $ source impedance
@@ -105,51 +93,165 @@ set num_threads=1
 save v(outp) v(outn) v(q)
 
 * preamp zero crossing, latches in reset
-dc vramp -25m 25m 0.5m
+dc vstep -25m 25m 0.5m
 let crossing_v = 1
 meas dc crossing_v when v(outp)=v(outn)
-if crossing_v < 0.5
+if crossing_v lt 0.5
   let preamp_offset_mv = 1000*crossing_v
   print preamp_offset_mv
   let gain = deriv(v(outp) - v(outn))
-  meas dc slice_gain find gain at=crossing_v
-end
-
-* clocked ramps, each one about the result of the one before
-set found = 0
-if crossing_v < 0.5
-  let centre = threshold + crossing_v
-  set centre = "$&centre"
-  set found = 1
-end
-foreach half $&coarse $&medium $&fine
-  if $found eq 1
-    set found = 0
-    alter vcentre dc = $centre
-    alter @vramp[pwl] = [ 0 -$&coarse $&jump -$&coarse $&jumpend -$half $&rampstart -$half $&rampend $half ]
-    * with the default step limit, low-power runs stopped at a strobe edge with a
-    * time step too small
-    tran $&period $&tstop 0 $&maxstep
-    linearize v(q)
-
-    * decisions, read a quarter period before the next strobe
-    let count = steps + 1
-    let decision = v(q)[settle+1, settle+count] gt vhalf
-    let index = vector(count)
-    let firsthigh = vecmin(index + count*(1 - decision))
-    let lastlow = vecmax(index - count*decision)
-
-    * midpoint of the first high and the last low decision
-    if decision[0] eq 0 and decision[steps] eq 1
-      let middle = $centre - $half + $half*(firsthigh + lastlow)/steps
-      set centre = "$&middle"
-      set found = 1
-    end
+  let gain_at_crossing = 0
+  meas dc gain_at_crossing find gain at=crossing_v
+  if gain_at_crossing gt 0
+    let slice_gain = gain_at_crossing
+    print slice_gain
   end
 end
-if $found eq 1
-  let offset_mv = 1000*($centre - threshold)
-  print offset_mv
+if crossing_v gt 0.5
+  quit 1
+end
+
+* Both switching points are bisected in one transient, which stops after every decision so
+* that the next level can be chosen. A low decision makes the next one a test from below and
+* a high decision a test from above, so every cycle narrows one of the two brackets. Each
+* decision is read, and the next level applied, 5/8 of a period into its cycle, while the
+* equaliser shorts the preamp outputs.
+
+* reset, because stop refuses times below the last value of the dc sweep
+reset
+let readfirst = 5*period/8
+let cycle = 0
+while cycle lt cycles
+  let readtime = readfirst + cycle*period
+  stop when time = $&readtime
+  let cycle = cycle + 1
+end
+
+let level = crossing_v - span
+set crossing = "$&crossing_v"
+alter @vstep[pwl] = [ 0 $&level 1n $&level ]
+tran $&period $&tstop 0 $&maxstep
+
+* vectors made before the transient stay in the dc plot
+let crossing = $crossing
+let level = crossing - span
+
+* A bracket end found after a large jump in level can be contradicted later, because the
+* decision also depends on the level before it (about 5% of the jump). Such an end is moved
+* out by a small step first, doubled each time.
+let widen = span/8
+let readfirst = 5*period/8
+let upperlow = crossing - span
+let upperhigh = crossing + span
+let lowerlow = crossing - span
+let lowerhigh = crossing + span
+let upperlowseen = 0
+let upperhighseen = 0
+let lowerlowseen = 0
+let lowerhighseen = 0
+let side = 0
+let done = 0
+let cycle = 0
+
+* A pause can come a cycle late (seen once at ss_cold), which only repeats the last level, so
+* the cycle is taken from the time of the pause.
+while cycle lt cycles
+  let last = length(time) - 1
+  let cycle = floor((time[last] - readfirst)/period + 0.5)
+  let readtime = readfirst + cycle*period
+  if abs(time[last] - readtime) gt 1p or cycle ge cycles
+    break
+  end
+  let high = v(q)[last] gt vhalf
+
+  * from below the decision moves the upper switching point's bracket
+  if side eq 1
+    if high
+      let upperhigh = level
+      let upperhighseen = 1
+      if upperlow ge upperhigh
+        let upperlow = upperhigh - widen
+        let widen = 2*widen
+        let upperlowseen = 0
+      end
+    else
+      let upperlow = level
+      let upperlowseen = 1
+      if upperhigh le upperlow
+        let upperhigh = upperlow + widen
+        let widen = 2*widen
+        let upperhighseen = 0
+      end
+    end
+  end
+
+  * from above it moves the lower switching point's bracket
+  if side eq 2
+    if high
+      let lowerhigh = level
+      let lowerhighseen = 1
+      if lowerlow ge lowerhigh
+        let lowerlow = lowerhigh - widen
+        let widen = 2*widen
+        let lowerlowseen = 0
+      end
+    else
+      let lowerlow = level
+      let lowerlowseen = 1
+      if lowerhigh le lowerlow
+        let lowerhigh = lowerlow + widen
+        let widen = 2*widen
+        let lowerhighseen = 0
+      end
+    end
+  end
+
+  * next level, an unseen bracket end is tested once the bracket is narrow
+  let upperdone = (upperhigh - upperlow le resolution) and upperlowseen and upperhighseen
+  let lowerdone = (lowerhigh - lowerlow le resolution) and lowerlowseen and lowerhighseen
+  if upperdone and lowerdone
+    let done = 1
+    break
+  end
+  let present = level
+  if high
+    let side = 2
+    let level = lowerhigh
+    if lowerhighseen
+      let level = lowerlow
+    end
+    if lowerhigh - lowerlow gt resolution
+      let level = (lowerlow + lowerhigh)/2
+    end
+  else
+    let side = 1
+    let level = upperlow
+    if upperlowseen
+      let level = upperhigh
+    end
+    if upperhigh - upperlow gt resolution
+      let level = (upperlow + upperhigh)/2
+    end
+  end
+
+  let edge = readtime + 10p
+  let edgeend = readtime + 60p
+  alter @vstep[pwl] = [ 0 $&present $&edge $&present $&edgeend $&level ]
+  let cycle = cycle + 1
+  resume
+end
+
+if done
+  let upper = (upperlow + upperhigh)/2
+  let lower = (lowerlow + lowerhigh)/2
+  let offset_mv = 500*(upper + lower)
+  let hysteresis_mv = 500*(upper - lower)
+  let search_cycles = cycle + 1
+  print offset_mv hysteresis_mv search_cycles
+end
+if done eq 0
+  echo "slice search did not converge"
+  quit 1
 end
 .endc
 
