@@ -1,228 +1,469 @@
-outifa_th track-and-hold into the preamp array: on-resistance, track bandwidth, pedestal, droop and distortion
+outifa_th on the chip's own clock generator, preamp array and latch array
 
-.param vdd=1.2
-.param amplitude=0 itest=0
-.param p0=0.8 p1=0.8 p2=0.8 p3=0.8 n0=0.8 n1=0.8 n2=0.8 n3=0.8 t1=1u t2=2u t3=3u
+.param vdd=1.2 mode=1
+.param amplitude=0.17825 fin={250meg*10/21} itest=500u
+.csparam vhalf={vdd/2} itest={itest}
 
+* 31 clock periods of 2,100 transistors take too long at the kit's usual tolerances, so the truncation
+* error is relaxed as in the full-chip runs. KLU stopped with a time step too small at ss_cold here.
+.options reltol=1e-3 trtol=20
+
+* supply, mode, references and clock from 50 ohm with 50 ps edges
+* The clock starts high, so that the operating point is found in track with the held nodes driven.
 vavdd avdd 0 {vdd}
-
-* sample clock, 50 ohm and 50 ps edges, holding from 3 ns + 4k ns to 5 ns + 4k ns
-* The run starts in track, so that the operating point finds the held nodes driven, not floating.
-vclk clksrc 0 pulse({vdd} 0 3n 50p 50p 1.95n 4n)
-rclk clksrc clk 50 $ source impedance
-
-* phase drivers, sized as in the clock generator
-xb1p clkb clk avdd avdd sg13_lv_pmos w=2u l=0.13u $ input buffer of the clock generator
-xb1n clkb clk 0 0 sg13_lv_nmos w=1u l=0.13u $ input buffer of the clock generator
-xb2p ck clkb avdd avdd sg13_lv_pmos w=4u l=0.13u $ input buffer of the clock generator
-xb2n ck clkb 0 0 sg13_lv_nmos w=2u l=0.13u $ input buffer of the clock generator
-xe1p e1 ck avdd avdd sg13_lv_pmos w=4u l=0.13u $ phase split, fan-out of four
-xe1n e1 ck 0 0 sg13_lv_nmos w=2u l=0.13u $ phase split, fan-out of four
-xegn ck avdd e2 0 sg13_lv_nmos w=2u l=0.13u $ always on, matches the delay of xe1p
-xegp ck 0 e2 avdd sg13_lv_pmos w=4u l=0.13u $ always on, matches the delay of xe1p
-xphp phi e1 avdd avdd sg13_lv_pmos w=16u l=0.13u ng=2 $ phase driver of the clock generator
-xphn phi e1 0 0 sg13_lv_nmos w=8u l=0.13u ng=2 $ phase driver of the clock generator
-xpbp phib e2 avdd avdd sg13_lv_pmos w=16u l=0.13u ng=2 $ matched to xphp
-xpbn phib e2 0 0 sg13_lv_nmos w=8u l=0.13u ng=2 $ matched to xphn
-xkap phib phi avdd avdd sg13_lv_pmos w=4u l=0.13u $ cross-coupling, aligns the crossings
-xkan phib phi 0 0 sg13_lv_nmos w=2u l=0.13u $ cross-coupling, aligns the crossings
-xkbp phi phib avdd avdd sg13_lv_pmos w=4u l=0.13u $ cross-coupling, aligns the crossings
-xkbn phi phib 0 0 sg13_lv_nmos w=2u l=0.13u $ cross-coupling, aligns the crossings
-
-* input, each side a step source and a sine in series, from 50 ohm
-vinpstep inpstep 0 pwl(0 {p0} {t1} {p0} {t1+50p} {p1} {t2} {p1} {t2+50p} {p2} {t3} {p2} {t3+50p} {p3})
-vinpsine inpsrc inpstep sin(0 {amplitude} 119.140625meg)
-rinp inpsrc inp 50 $ source impedance
-vinnstep innstep 0 pwl(0 {n0} {t1} {n0} {t1+50p} {n1} {t2} {n1} {t2+50p} {n2} {t3} {n2} {t3+50p} {n3})
-vinnsine innsrc innstep sin(0 {-amplitude} 119.140625meg)
-rinn innsrc inn 50 $ source impedance
-
-* test current for the on-resistance, zero in the other runs
-iholdp vhp 0 {itest} $ 6 to 10 mV across the switch
-iholdn vhn 0 {itest} $ 6 to 10 mV across the switch
-
-xth avdd 0 inp inn vhp vhn phi phib outifa_th
-
-* load: ladder from 50 ohm and the preamp array in fast mode
+vmode mode 0 {mode*vdd}
 vreft reftsrc 0 1.0
-rreft reftsrc reft 50 $ source impedance
+rreft reftsrc reft 50
 vrefb refbsrc 0 0.6
-rrefb refbsrc refb 50 $ source impedance
+rrefb refbsrc refb 50
+vclk clksrc 0 pulse({vdd} 0 3n 50p 50p 1.95n 4n)
+rclk clksrc clk 50
+
+* input levels, one a sample, each changed 1.2 ns after the clock rises, which is after the strobe at every corner
+* Sample 0 settles at -0.6 V, so that each level of samples 1 to 5 (-0.4 to +0.4 V) follows the same 0.2 V step.
+* Samples 6 and 9 carry the on-resistance test current, sample 8 steps 20 mV late in its track for the bandwidth, and
+* samples 10 to 30 hold the tone that starts at 42.2 ns.
+vinpstep inpstep 0 pwl(0 0.5 6.2n 0.5 6.3n 0.6 10.2n 0.6 10.3n 0.7 14.2n 0.7 14.3n 0.8 18.2n 0.8 18.3n 0.9 22.2n 0.9 22.3n 1 30.2n 1 30.3n 0.8 34.9n 0.8 34.95n 0.81 38.2n 0.81 38.25n 0.8)
+vinnstep innstep 0 pwl(0 1.1 6.2n 1.1 6.3n 1 10.2n 1 10.3n 0.9 14.2n 0.9 14.3n 0.8 18.2n 0.8 18.3n 0.7 22.2n 0.7 22.3n 0.6 30.2n 0.6 30.3n 0.8 34.9n 0.8 34.95n 0.79 38.2n 0.79 38.25n 0.8)
+vinpsine inpsrc inpstep sin(0 {amplitude} {fin} 42.2n)
+rinp inpsrc inp 50
+vinnsine innsrc innstep sin(0 {-amplitude} {fin} 42.2n)
+rinn innsrc inn 50
+
+* on-resistance test current, drawn from vhp and fed into vhn through the tracks of samples 6 and 9
+iholdp vhp 0 pwl(0 0 26.2n 0 26.25n {itest} 28n {itest} 28.05n 0 38.2n 0 38.25n {itest} 40n {itest} 40.05n 0)
+iholdn 0 vhn pwl(0 0 26.2n 0 26.25n {itest} 28n {itest} 28.05n 0 38.2n 0 38.25n {itest} 40n {itest} 40.05n 0)
+
+xclk avdd 0 clk mode strobe phi phib eqb dclk outifa_clkgen
+xbias avdd 0 mode ibn ibp outifa_bias
+xth avdd 0 inp inn vhp vhn phi phib outifa_th
 xladder reft refb 0 tap1 tap3 tap5 tap7 tap9 tap11 tap13 tap15 tap17 tap19 tap21 tap23 tap25 tap27 tap29 tap31 tap33 tap35 tap37 tap39 tap41 tap43 tap45 tap47 tap49 tap51 tap53 tap55 tap57 tap59 tap61 tap63 outifa_ladder
-xarray avdd 0 vhp vhn refb reft tap1 tap3 tap5 tap7 tap9 tap11 tap13 tap15 tap17 tap19 tap21 tap23 tap25 tap27 tap29 tap31 tap33 tap35 tap37 tap39 tap41 tap43 tap45 tap47 tap49 tap51 tap53 tap55 tap57 tap59 tap61 tap63 ibn ibp avdd avdd op0 on0 op1 on1 op3 on3 op5 on5 op7 on7 op9 on9 op11 on11 op13 on13 op15 on15 op17 on17 op19 on19 op21 on21 op23 on23 op25 on25 op27 on27 op29 on29 op31 on31 op33 on33 op35 on35 op37 on37 op39 on39 op41 on41 op43 on43 op45 on45 op47 on47 op49 on49 op51 on51 op53 on53 op55 on55 op57 on57 op59 on59 op61 on61 op63 on63 op64 on64 outifa_preamp_array
+xarray avdd 0 vhp vhn refb reft tap1 tap3 tap5 tap7 tap9 tap11 tap13 tap15 tap17 tap19 tap21 tap23 tap25 tap27 tap29 tap31 tap33 tap35 tap37 tap39 tap41 tap43 tap45 tap47 tap49 tap51 tap53 tap55 tap57 tap59 tap61 tap63 ibn ibp mode eqb op0 on0 op1 on1 op3 on3 op5 on5 op7 on7 op9 on9 op11 on11 op13 on13 op15 on15 op17 on17 op19 on19 op21 on21 op23 on23 op25 on25 op27 on27 op29 on29 op31 on31 op33 on33 op35 on35 op37 on37 op39 on39 op41 on41 op43 on43 op45 on45 op47 on47 op49 on49 op51 on51 op53 on53 op55 on55 op57 on57 op59 on59 op61 on61 op63 on63 op64 on64 outifa_preamp_array
+xlatch avdd 0 strobe op0 on0 op1 on1 op3 on3 op5 on5 op7 on7 op9 on9 op11 on11 op13 on13 op15 on15 op17 on17 op19 on19 op21 on21 op23 on23 op25 on25 op27 on27 op29 on29 op31 on31 op33 on33 op35 on35 op37 on37 op39 on39 op41 on41 op43 on43 op45 on45 op47 on47 op49 on49 op51 on51 op53 on53 op55 on55 op57 on57 op59 on59 op61 on61 op63 on63 op64 on64 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 outifa_latch_array
 
-* array bias, 50 uA into ibn and 32 uA out of ibp at tt
-xrbias avdd nbias 0 rppd w=1u l=60u $ 50 uA reference at tt
-xmbias nbias nbias 0 0 sg13_lv_nmos w=8u l=1u $ as the array's own mirror input
-xmsinkp ibp nbias 0 0 sg13_lv_nmos w=5.4u l=1u $ 32 uA out of ibp
-xmsinkn pbias nbias 0 0 sg13_lv_nmos w=8u l=1u $ 50 uA into the pmos mirror
-xmdiode pbias pbias avdd avdd sg13_lv_pmos w=8u l=1u $ matched to xmsource
-xmsource ibn pbias avdd avdd sg13_lv_pmos w=8u l=1u $ 50 uA into ibn
+* wiring estimates of the top level
+xwhp vhp 0 cparasitic c=100f
+xwhn vhn 0 cparasitic c=100f
+xwph phi 0 cparasitic c=30f
+xwpb phib 0 cparasitic c=30f
+xweq eqb 0 cparasitic c=100f
+xwbn ibn 0 cparasitic c=50f
+xwbp ibp 0 cparasitic c=50f
+xwp0 op0 0 cparasitic c=8f
+xwn0 on0 0 cparasitic c=8f
+xwp1 op1 0 cparasitic c=8f
+xwn1 on1 0 cparasitic c=8f
+xwp3 op3 0 cparasitic c=8f
+xwn3 on3 0 cparasitic c=8f
+xwp5 op5 0 cparasitic c=8f
+xwn5 on5 0 cparasitic c=8f
+xwp7 op7 0 cparasitic c=8f
+xwn7 on7 0 cparasitic c=8f
+xwp9 op9 0 cparasitic c=8f
+xwn9 on9 0 cparasitic c=8f
+xwp11 op11 0 cparasitic c=8f
+xwn11 on11 0 cparasitic c=8f
+xwp13 op13 0 cparasitic c=8f
+xwn13 on13 0 cparasitic c=8f
+xwp15 op15 0 cparasitic c=8f
+xwn15 on15 0 cparasitic c=8f
+xwp17 op17 0 cparasitic c=8f
+xwn17 on17 0 cparasitic c=8f
+xwp19 op19 0 cparasitic c=8f
+xwn19 on19 0 cparasitic c=8f
+xwp21 op21 0 cparasitic c=8f
+xwn21 on21 0 cparasitic c=8f
+xwp23 op23 0 cparasitic c=8f
+xwn23 on23 0 cparasitic c=8f
+xwp25 op25 0 cparasitic c=8f
+xwn25 on25 0 cparasitic c=8f
+xwp27 op27 0 cparasitic c=8f
+xwn27 on27 0 cparasitic c=8f
+xwp29 op29 0 cparasitic c=8f
+xwn29 on29 0 cparasitic c=8f
+xwp31 op31 0 cparasitic c=8f
+xwn31 on31 0 cparasitic c=8f
+xwp33 op33 0 cparasitic c=8f
+xwn33 on33 0 cparasitic c=8f
+xwp35 op35 0 cparasitic c=8f
+xwn35 on35 0 cparasitic c=8f
+xwp37 op37 0 cparasitic c=8f
+xwn37 on37 0 cparasitic c=8f
+xwp39 op39 0 cparasitic c=8f
+xwn39 on39 0 cparasitic c=8f
+xwp41 op41 0 cparasitic c=8f
+xwn41 on41 0 cparasitic c=8f
+xwp43 op43 0 cparasitic c=8f
+xwn43 on43 0 cparasitic c=8f
+xwp45 op45 0 cparasitic c=8f
+xwn45 on45 0 cparasitic c=8f
+xwp47 op47 0 cparasitic c=8f
+xwn47 on47 0 cparasitic c=8f
+xwp49 op49 0 cparasitic c=8f
+xwn49 on49 0 cparasitic c=8f
+xwp51 op51 0 cparasitic c=8f
+xwn51 on51 0 cparasitic c=8f
+xwp53 op53 0 cparasitic c=8f
+xwn53 on53 0 cparasitic c=8f
+xwp55 op55 0 cparasitic c=8f
+xwn55 on55 0 cparasitic c=8f
+xwp57 op57 0 cparasitic c=8f
+xwn57 on57 0 cparasitic c=8f
+xwp59 op59 0 cparasitic c=8f
+xwn59 on59 0 cparasitic c=8f
+xwp61 op61 0 cparasitic c=8f
+xwn61 on61 0 cparasitic c=8f
+xwp63 op63 0 cparasitic c=8f
+xwn63 on63 0 cparasitic c=8f
+xwp64 op64 0 cparasitic c=8f
+xwn64 on64 0 cparasitic c=8f
 
-* latch inputs
-xcp0 op0 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
-xcn0 on0 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
-xcp1 op1 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
-xcn1 on1 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
-xcp3 op3 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
-xcn3 on3 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
-xcp5 op5 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
-xcn5 on5 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
-xcp7 op7 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
-xcn7 on7 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
-xcp9 op9 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
-xcn9 on9 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
-xcp11 op11 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
-xcn11 on11 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
-xcp13 op13 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
-xcn13 on13 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
-xcp15 op15 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
-xcn15 on15 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
-xcp17 op17 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
-xcn17 on17 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
-xcp19 op19 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
-xcn19 on19 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
-xcp21 op21 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
-xcn21 on21 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
-xcp23 op23 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
-xcn23 on23 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
-xcp25 op25 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
-xcn25 on25 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
-xcp27 op27 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
-xcn27 on27 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
-xcp29 op29 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
-xcn29 on29 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
-xcp31 op31 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
-xcn31 on31 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
-xcp33 op33 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
-xcn33 on33 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
-xcp35 op35 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
-xcn35 on35 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
-xcp37 op37 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
-xcn37 on37 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
-xcp39 op39 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
-xcn39 on39 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
-xcp41 op41 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
-xcn41 on41 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
-xcp43 op43 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
-xcn43 on43 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
-xcp45 op45 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
-xcn45 on45 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
-xcp47 op47 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
-xcn47 on47 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
-xcp49 op49 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
-xcn49 on49 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
-xcp51 op51 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
-xcn51 on51 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
-xcp53 op53 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
-xcn53 on53 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
-xcp55 op55 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
-xcn55 on55 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
-xcp57 op57 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
-xcn57 on57 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
-xcp59 op59 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
-xcn59 on59 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
-xcp61 op61 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
-xcn61 on61 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
-xcp63 op63 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
-xcn63 on63 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
-xcp64 op64 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
-xcn64 on64 0 cap_cmim w=2.6u l=2.6u $ 10 fF latch input
+* the encoder's clock input and its wiring
+xwdclk dclk 0 cparasitic c=20f
 
 .control
 set num_threads=1
-save v(inp) v(inn) v(vhp) v(vhn)
-
-* on-resistance: 250 uA out of each held node, input 0.6, 0.8 and 1.0 V, each read at the end of its second track
-alterparam itest=250u
-alterparam p0=0.6
-alterparam p1=0.8
-alterparam p2=1.0
-alterparam p3=1.0
-alterparam n0=0.6
-alterparam n1=0.8
-alterparam n2=1.0
-alterparam n3=1.0
-alterparam t1=11.6n
-alterparam t2=19.6n
-alterparam t3=40n
-reset
-* trtol 20 cuts a quarter of the time points. Against the default of 7 it moved HD3 by 0.05 dB on a 32-sample
-* record and the pedestals by under 0.04 mV at tt. It must follow each reset, which restores the default.
-option trtol=20
-tran 20p 27.05n 0 100p
-meas tran pin_060 find v(inp) at=11n
-meas tran phold_060 find v(vhp) at=11n
-meas tran nin_060 find v(inn) at=11n
-meas tran nhold_060 find v(vhn) at=11n
-meas tran pin_080 find v(inp) at=19n
-meas tran phold_080 find v(vhp) at=19n
-meas tran nin_080 find v(inn) at=19n
-meas tran nhold_080 find v(vhn) at=19n
-meas tran pin_100 find v(inp) at=27n
-meas tran phold_100 find v(vhp) at=27n
-meas tran nin_100 find v(inn) at=27n
-meas tran nhold_100 find v(vhn) at=27n
-let ron_p_060 = (pin_060 - phold_060)/250u
-let ron_n_060 = (nin_060 - nhold_060)/250u
-let ron_p_080 = (pin_080 - phold_080)/250u
-let ron_n_080 = (nin_080 - nhold_080)/250u
-let ron_p_100 = (pin_100 - phold_100)/250u
-let ron_n_100 = (nin_100 - nhold_100)/250u
-print ron_p_060 ron_p_080 ron_p_100 ron_n_060 ron_n_080 ron_n_100
-
-* bandwidth from a 20 mV step at 9.8 ns, pedestal at full scale, droop with the input flipped during the hold
-alterparam itest=0
-alterparam p0=0.8
-alterparam p1=0.81
-alterparam p2=1.0
-alterparam p3=0.6
-alterparam n0=0.8
-alterparam n1=0.79
-alterparam n2=0.6
-alterparam n3=1.0
-alterparam t1=9.8n
-alterparam t2=11.5n
-alterparam t3=23.625n
-reset
-option trtol=20
-tran 20p 25.1n 0 100p
-let vhd = v(vhp) - v(vhn)
-meas tran step10 when vhd=2m rise=1 from=9.8n
-meas tran step90 when vhd=18m rise=1 from=9.8n
-meas tran ptrack find v(vhp) at=19n
-meas tran ntrack find v(vhn) at=19n
-meas tran phold find v(vhp) at=20n
-meas tran nhold find v(vhn) at=20n
-meas tran droop_start find vhd at=24.025n
-meas tran droop_end find vhd at=25.025n
-* a single pole crosses 10% and 90% 2.197 time constants apart
-let track_bw_mhz = 2.197/(2*pi*(step90 - step10))/1e6
-let pedestal_diff_mv = abs((phold - ptrack) - (nhold - ntrack))*1e3
-let pedestal_cm_mv = abs((phold - ptrack) + (nhold - ntrack))/2*1e3
-* the window skips the input step and the dummies' edges, and is scaled to the 2 ns hold
-let droop_mv = abs(droop_end - droop_start)*2*1e3
-print track_bw_mhz pedestal_diff_mv pedestal_cm_mv droop_mv
-
-* distortion: -1 dBFS at 61/128 of 250 MHz, 128 held samples from 12.7 ns
-alterparam p0=0.8
-alterparam p1=0.8
-alterparam p2=0.8
-alterparam p3=0.8
-alterparam n0=0.8
-alterparam n1=0.8
-alterparam n2=0.8
-alterparam n3=0.8
-alterparam amplitude=0.178250
-reset
-* The record integrates by trapezoids, with a quarter fewer time points than gear. On a 32-sample record at tt
-* both came within 0.05 dB of HD3 with gear at the default trtol.
-option trtol=20 method=trap
-tran 20p 521n 0 200p
-let vhd = v(vhp) - v(vhn)
 set wr_singlescale
 set wr_vecnames
-wrdata th.dat vhd
+save v(strobe) v(avdd) v(inn) v(inp) v(phi) v(phib) v(vhn) v(vhp) v(xth.bottom_n) v(xth.bottom_p) v(xth.bottom_reset) v(xth.cascode_n) v(xth.cascode_p) v(xth.gate_n) v(xth.gate_p) v(xth.pass_n) v(xth.pass_p) v(xth.pull_n) v(xth.pull_p) v(xth.top_n) v(xth.top_p)
+tran 20p 126.3n 0 250p
+let vhd = v(vhp) - v(vhn)
+let vhc = (v(vhp) + v(vhn))/2
+
+* held difference and common mode at the strobe
+meas tran held_m040 find vhd when v(strobe)=$&vhalf rise=2
+meas tran held_m020 find vhd when v(strobe)=$&vhalf rise=3
+meas tran held_000 find vhd when v(strobe)=$&vhalf rise=4
+meas tran held_p020 find vhd when v(strobe)=$&vhalf rise=5
+meas tran held_p040 find vhd when v(strobe)=$&vhalf rise=6
+meas tran common_m040 find vhc when v(strobe)=$&vhalf rise=2
+meas tran common_m020 find vhc when v(strobe)=$&vhalf rise=3
+meas tran common_000 find vhc when v(strobe)=$&vhalf rise=4
+meas tran common_p020 find vhc when v(strobe)=$&vhalf rise=5
+meas tran common_p040 find vhc when v(strobe)=$&vhalf rise=6
+
+* gain and residue from the straight line through the five levels (sum of levels is 0)
+let gain = (-0.4*held_m040 - 0.2*held_m020 + 0.2*held_p020 + 0.4*held_p040)/0.4
+let offset = (held_m040 + held_m020 + held_000 + held_p020 + held_p040)/5
+let error_m040 = abs(held_m040 - offset + 0.4*gain)
+let error_m020 = abs(held_m020 - offset + 0.2*gain)
+let error_000 = abs(held_000 - offset)
+let error_p020 = abs(held_p020 - offset - 0.2*gain)
+let error_p040 = abs(held_p040 - offset - 0.4*gain)
+let residues = vector(5)
+let residues[0] = error_m040
+let residues[1] = error_m020
+let residues[2] = error_000
+let residues[3] = error_p020
+let residues[4] = error_p040
+let residue_mv = vecmax(residues)*1e3
+let gain_error_pct = (gain - 1)*100
+let offset_mv = offset*1e3
+let commons = vector(5)
+let commons[0] = abs(common_m040 - 0.8)
+let commons[1] = abs(common_m020 - 0.8)
+let commons[2] = abs(common_000 - 0.8)
+let commons[3] = abs(common_p020 - 0.8)
+let commons[4] = abs(common_p040 - 0.8)
+let pedestal_cm_mv = vecmax(commons)*1e3
+print gain_error_pct offset_mv residue_mv pedestal_cm_mv
+
+* phase crossings at the hold edge of sample 3 and the track edge of sample 4, hold and reopening
+meas tran phi_hold when v(phi)=$&vhalf fall=4
+meas tran phib_hold when v(phib)=$&vhalf rise=4
+meas tran phi_track when v(phi)=$&vhalf rise=4
+meas tran phib_track when v(phib)=$&vhalf fall=4
+meas tran strobe_3 when v(strobe)=$&vhalf rise=4
+let crossing_hold_ps = abs(phi_hold - phib_hold)*1e12
+let crossing_track_ps = abs(phi_track - phib_track)*1e12
+let crossing_ps = (crossing_hold_ps + crossing_track_ps + abs(crossing_hold_ps - crossing_track_ps))/2
+let reopen_ps = ((phi_track + phib_track - abs(phi_track - phib_track))/2 - strobe_3)*1e12
+let hold_ns = (strobe_3 - (phi_hold + phib_hold)/2)*1e9
+print crossing_hold_ps crossing_track_ps crossing_ps reopen_ps hold_ns
+
+* track bandwidth from the 20 mV step at 34.9 ns, between 20% and 70% of it, which a single pole crosses
+* ln(8/3) time constants apart; the upper level keeps the reading inside the track at ff_cold
+meas tran step_base find vhd at=34.89n
+let step20_level = step_base + 4m
+let step70_level = step_base + 14m
+meas tran step20 when vhd=$&step20_level rise=1 from=34.9n
+meas tran step70 when vhd=$&step70_level rise=1 from=34.9n
+let track_bw_mhz = ln(8/3)/(2*pi*(step70 - step20))/1e6
+print track_bw_mhz
+
+* on-resistance 200 ps before the hold edges of samples 6 and 9, each side at 0.6, 0.8 and 1.0 V
+* The hold edge kicks the inputs through the 50 ohm sources, so the reading keeps clear of it.
+meas tran hold_6 when v(phi)=$&vhalf fall=7
+meas tran hold_9 when v(phi)=$&vhalf fall=10
+let read_6 = hold_6 - 200p
+let read_9 = hold_9 - 200p
+meas tran pin_100 find v(inp) at=$&read_6
+meas tran phold_100 find v(vhp) at=$&read_6
+meas tran nin_060 find v(inn) at=$&read_6
+meas tran nhold_060 find v(vhn) at=$&read_6
+meas tran pin_080 find v(inp) at=$&read_9
+meas tran phold_080 find v(vhp) at=$&read_9
+meas tran nin_080 find v(inn) at=$&read_9
+meas tran nhold_080 find v(vhn) at=$&read_9
+let ron_p_080 = (pin_080 - phold_080)/itest
+let ron_n_080 = (nhold_080 - nin_080)/itest
+let ron_p_100 = (pin_100 - phold_100)/itest
+let ron_n_060 = (nhold_060 - nin_060)/itest
+print ron_n_060 ron_p_080 ron_n_080 ron_p_100
+
+* largest gate-source, gate-drain and drain-source voltage of each bootstrap device, either side, after the first hold
+let across = abs(v(xth.top_p) - v(xth.bottom_p))
+meas tran pair max across from=5n
+let peak_xcb = pair
+let across = abs(v(xth.top_n) - v(xth.bottom_n))
+meas tran pair max across from=5n
+let peak_xcb = (peak_xcb + pair + abs(peak_xcb - pair))/2
+let across = abs(v(xth.gate_p) - v(xth.top_p))
+meas tran pair max across from=5n
+let peak_xm3 = pair
+let across = abs(v(xth.gate_p) - v(avdd))
+meas tran pair max across from=5n
+let peak_xm3 = (peak_xm3 + pair + abs(peak_xm3 - pair))/2
+let across = abs(v(avdd) - v(xth.top_p))
+meas tran pair max across from=5n
+let peak_xm3 = (peak_xm3 + pair + abs(peak_xm3 - pair))/2
+let across = abs(v(xth.gate_n) - v(xth.top_n))
+meas tran pair max across from=5n
+let peak_xm3 = (peak_xm3 + pair + abs(peak_xm3 - pair))/2
+let across = abs(v(xth.gate_n) - v(avdd))
+meas tran pair max across from=5n
+let peak_xm3 = (peak_xm3 + pair + abs(peak_xm3 - pair))/2
+let across = abs(v(avdd) - v(xth.top_n))
+meas tran pair max across from=5n
+let peak_xm3 = (peak_xm3 + pair + abs(peak_xm3 - pair))/2
+let across = abs(v(xth.bottom_reset))
+meas tran pair max across from=5n
+let peak_xm4 = pair
+let across = abs(v(xth.bottom_reset) - v(xth.bottom_p))
+meas tran pair max across from=5n
+let peak_xm4 = (peak_xm4 + pair + abs(peak_xm4 - pair))/2
+let across = abs(v(xth.bottom_p))
+meas tran pair max across from=5n
+let peak_xm4 = (peak_xm4 + pair + abs(peak_xm4 - pair))/2
+let across = abs(v(xth.bottom_reset))
+meas tran pair max across from=5n
+let peak_xm4 = (peak_xm4 + pair + abs(peak_xm4 - pair))/2
+let across = abs(v(xth.bottom_reset) - v(xth.bottom_n))
+meas tran pair max across from=5n
+let peak_xm4 = (peak_xm4 + pair + abs(peak_xm4 - pair))/2
+let across = abs(v(xth.bottom_n))
+meas tran pair max across from=5n
+let peak_xm4 = (peak_xm4 + pair + abs(peak_xm4 - pair))/2
+let across = abs(v(xth.gate_p) - v(xth.top_p))
+meas tran pair max across from=5n
+let peak_xm5 = pair
+let across = abs(v(xth.gate_p) - v(xth.pass_p))
+meas tran pair max across from=5n
+let peak_xm5 = (peak_xm5 + pair + abs(peak_xm5 - pair))/2
+let across = abs(v(xth.pass_p) - v(xth.top_p))
+meas tran pair max across from=5n
+let peak_xm5 = (peak_xm5 + pair + abs(peak_xm5 - pair))/2
+let across = abs(v(xth.gate_n) - v(xth.top_n))
+meas tran pair max across from=5n
+let peak_xm5 = (peak_xm5 + pair + abs(peak_xm5 - pair))/2
+let across = abs(v(xth.gate_n) - v(xth.pass_n))
+meas tran pair max across from=5n
+let peak_xm5 = (peak_xm5 + pair + abs(peak_xm5 - pair))/2
+let across = abs(v(xth.pass_n) - v(xth.top_n))
+meas tran pair max across from=5n
+let peak_xm5 = (peak_xm5 + pair + abs(peak_xm5 - pair))/2
+let across = abs(v(phi) - v(xth.bottom_p))
+meas tran pair max across from=5n
+let peak_xm6 = pair
+let across = abs(v(phi) - v(xth.pass_p))
+meas tran pair max across from=5n
+let peak_xm6 = (peak_xm6 + pair + abs(peak_xm6 - pair))/2
+let across = abs(v(xth.pass_p) - v(xth.bottom_p))
+meas tran pair max across from=5n
+let peak_xm6 = (peak_xm6 + pair + abs(peak_xm6 - pair))/2
+let across = abs(v(phi) - v(xth.bottom_n))
+meas tran pair max across from=5n
+let peak_xm6 = (peak_xm6 + pair + abs(peak_xm6 - pair))/2
+let across = abs(v(phi) - v(xth.pass_n))
+meas tran pair max across from=5n
+let peak_xm6 = (peak_xm6 + pair + abs(peak_xm6 - pair))/2
+let across = abs(v(xth.pass_n) - v(xth.bottom_n))
+meas tran pair max across from=5n
+let peak_xm6 = (peak_xm6 + pair + abs(peak_xm6 - pair))/2
+let across = abs(v(xth.gate_p) - v(xth.bottom_p))
+meas tran pair max across from=5n
+let peak_xm11 = pair
+let across = abs(v(xth.gate_p) - v(xth.pass_p))
+meas tran pair max across from=5n
+let peak_xm11 = (peak_xm11 + pair + abs(peak_xm11 - pair))/2
+let across = abs(v(xth.pass_p) - v(xth.bottom_p))
+meas tran pair max across from=5n
+let peak_xm11 = (peak_xm11 + pair + abs(peak_xm11 - pair))/2
+let across = abs(v(xth.gate_n) - v(xth.bottom_n))
+meas tran pair max across from=5n
+let peak_xm11 = (peak_xm11 + pair + abs(peak_xm11 - pair))/2
+let across = abs(v(xth.gate_n) - v(xth.pass_n))
+meas tran pair max across from=5n
+let peak_xm11 = (peak_xm11 + pair + abs(peak_xm11 - pair))/2
+let across = abs(v(xth.pass_n) - v(xth.bottom_n))
+meas tran pair max across from=5n
+let peak_xm11 = (peak_xm11 + pair + abs(peak_xm11 - pair))/2
+let across = abs(v(xth.pass_p) - v(xth.top_p))
+meas tran pair max across from=5n
+let peak_xm8 = pair
+let across = abs(v(xth.pass_p) - v(xth.gate_p))
+meas tran pair max across from=5n
+let peak_xm8 = (peak_xm8 + pair + abs(peak_xm8 - pair))/2
+let across = abs(v(xth.gate_p) - v(xth.top_p))
+meas tran pair max across from=5n
+let peak_xm8 = (peak_xm8 + pair + abs(peak_xm8 - pair))/2
+let across = abs(v(xth.pass_n) - v(xth.top_n))
+meas tran pair max across from=5n
+let peak_xm8 = (peak_xm8 + pair + abs(peak_xm8 - pair))/2
+let across = abs(v(xth.pass_n) - v(xth.gate_n))
+meas tran pair max across from=5n
+let peak_xm8 = (peak_xm8 + pair + abs(peak_xm8 - pair))/2
+let across = abs(v(xth.gate_n) - v(xth.top_n))
+meas tran pair max across from=5n
+let peak_xm8 = (peak_xm8 + pair + abs(peak_xm8 - pair))/2
+let across = abs(v(xth.gate_p) - v(inp))
+meas tran pair max across from=5n
+let peak_xm9 = pair
+let across = abs(v(xth.gate_p) - v(xth.bottom_p))
+meas tran pair max across from=5n
+let peak_xm9 = (peak_xm9 + pair + abs(peak_xm9 - pair))/2
+let across = abs(v(xth.bottom_p) - v(inp))
+meas tran pair max across from=5n
+let peak_xm9 = (peak_xm9 + pair + abs(peak_xm9 - pair))/2
+let across = abs(v(xth.gate_n) - v(inn))
+meas tran pair max across from=5n
+let peak_xm9 = (peak_xm9 + pair + abs(peak_xm9 - pair))/2
+let across = abs(v(xth.gate_n) - v(xth.bottom_n))
+meas tran pair max across from=5n
+let peak_xm9 = (peak_xm9 + pair + abs(peak_xm9 - pair))/2
+let across = abs(v(xth.bottom_n) - v(inn))
+meas tran pair max across from=5n
+let peak_xm9 = (peak_xm9 + pair + abs(peak_xm9 - pair))/2
+let across = abs(v(xth.gate_p) - v(xth.pull_p))
+meas tran pair max across from=5n
+let peak_xm7 = pair
+let across = abs(v(xth.gate_p) - v(xth.pull_p))
+meas tran pair max across from=5n
+let peak_xm7 = (peak_xm7 + pair + abs(peak_xm7 - pair))/2
+let across = abs(v(xth.gate_n) - v(xth.pull_n))
+meas tran pair max across from=5n
+let peak_xm7 = (peak_xm7 + pair + abs(peak_xm7 - pair))/2
+let across = abs(v(xth.gate_n) - v(xth.pull_n))
+meas tran pair max across from=5n
+let peak_xm7 = (peak_xm7 + pair + abs(peak_xm7 - pair))/2
+let across = abs(v(avdd) - v(xth.cascode_p))
+meas tran pair max across from=5n
+let peak_xm12 = pair
+let across = abs(v(avdd) - v(xth.pull_p))
+meas tran pair max across from=5n
+let peak_xm12 = (peak_xm12 + pair + abs(peak_xm12 - pair))/2
+let across = abs(v(xth.pull_p) - v(xth.cascode_p))
+meas tran pair max across from=5n
+let peak_xm12 = (peak_xm12 + pair + abs(peak_xm12 - pair))/2
+let across = abs(v(avdd) - v(xth.cascode_n))
+meas tran pair max across from=5n
+let peak_xm12 = (peak_xm12 + pair + abs(peak_xm12 - pair))/2
+let across = abs(v(avdd) - v(xth.pull_n))
+meas tran pair max across from=5n
+let peak_xm12 = (peak_xm12 + pair + abs(peak_xm12 - pair))/2
+let across = abs(v(xth.pull_n) - v(xth.cascode_n))
+meas tran pair max across from=5n
+let peak_xm12 = (peak_xm12 + pair + abs(peak_xm12 - pair))/2
+let across = abs(v(phib))
+meas tran pair max across from=5n
+let peak_xm10 = pair
+let across = abs(v(phib) - v(xth.cascode_p))
+meas tran pair max across from=5n
+let peak_xm10 = (peak_xm10 + pair + abs(peak_xm10 - pair))/2
+let across = abs(v(xth.cascode_p))
+meas tran pair max across from=5n
+let peak_xm10 = (peak_xm10 + pair + abs(peak_xm10 - pair))/2
+let across = abs(v(phib))
+meas tran pair max across from=5n
+let peak_xm10 = (peak_xm10 + pair + abs(peak_xm10 - pair))/2
+let across = abs(v(phib) - v(xth.cascode_n))
+meas tran pair max across from=5n
+let peak_xm10 = (peak_xm10 + pair + abs(peak_xm10 - pair))/2
+let across = abs(v(xth.cascode_n))
+meas tran pair max across from=5n
+let peak_xm10 = (peak_xm10 + pair + abs(peak_xm10 - pair))/2
+let across = abs(v(xth.pass_p) - v(xth.bottom_p))
+meas tran pair max across from=5n
+let peak_xm13 = pair
+let across = abs(v(xth.pass_p) - v(xth.gate_p))
+meas tran pair max across from=5n
+let peak_xm13 = (peak_xm13 + pair + abs(peak_xm13 - pair))/2
+let across = abs(v(xth.gate_p) - v(xth.bottom_p))
+meas tran pair max across from=5n
+let peak_xm13 = (peak_xm13 + pair + abs(peak_xm13 - pair))/2
+let across = abs(v(xth.pass_n) - v(xth.bottom_n))
+meas tran pair max across from=5n
+let peak_xm13 = (peak_xm13 + pair + abs(peak_xm13 - pair))/2
+let across = abs(v(xth.pass_n) - v(xth.gate_n))
+meas tran pair max across from=5n
+let peak_xm13 = (peak_xm13 + pair + abs(peak_xm13 - pair))/2
+let across = abs(v(xth.gate_n) - v(xth.bottom_n))
+meas tran pair max across from=5n
+let peak_xm13 = (peak_xm13 + pair + abs(peak_xm13 - pair))/2
+let across = abs(v(xth.gate_p) - v(inp))
+meas tran pair max across from=5n
+let peak_xmn = pair
+let across = abs(v(xth.gate_p) - v(vhp))
+meas tran pair max across from=5n
+let peak_xmn = (peak_xmn + pair + abs(peak_xmn - pair))/2
+let across = abs(v(vhp) - v(inp))
+meas tran pair max across from=5n
+let peak_xmn = (peak_xmn + pair + abs(peak_xmn - pair))/2
+let across = abs(v(xth.gate_n) - v(inn))
+meas tran pair max across from=5n
+let peak_xmn = (peak_xmn + pair + abs(peak_xmn - pair))/2
+let across = abs(v(xth.gate_n) - v(vhn))
+meas tran pair max across from=5n
+let peak_xmn = (peak_xmn + pair + abs(peak_xmn - pair))/2
+let across = abs(v(vhn) - v(inn))
+meas tran pair max across from=5n
+let peak_xmn = (peak_xmn + pair + abs(peak_xmn - pair))/2
+let across = abs(v(phib) - v(inp))
+meas tran pair max across from=5n
+let peak_xmp = pair
+let across = abs(v(phib) - v(vhp))
+meas tran pair max across from=5n
+let peak_xmp = (peak_xmp + pair + abs(peak_xmp - pair))/2
+let across = abs(v(vhp) - v(inp))
+meas tran pair max across from=5n
+let peak_xmp = (peak_xmp + pair + abs(peak_xmp - pair))/2
+let across = abs(v(phib) - v(inn))
+meas tran pair max across from=5n
+let peak_xmp = (peak_xmp + pair + abs(peak_xmp - pair))/2
+let across = abs(v(phib) - v(vhn))
+meas tran pair max across from=5n
+let peak_xmp = (peak_xmp + pair + abs(peak_xmp - pair))/2
+let across = abs(v(vhn) - v(inn))
+meas tran pair max across from=5n
+let peak_xmp = (peak_xmp + pair + abs(peak_xmp - pair))/2
+let bootstrap_peak_v = peak_xcb
+let bootstrap_peak_v = (bootstrap_peak_v + peak_xm3 + abs(bootstrap_peak_v - peak_xm3))/2
+let bootstrap_peak_v = (bootstrap_peak_v + peak_xm4 + abs(bootstrap_peak_v - peak_xm4))/2
+let bootstrap_peak_v = (bootstrap_peak_v + peak_xm5 + abs(bootstrap_peak_v - peak_xm5))/2
+let bootstrap_peak_v = (bootstrap_peak_v + peak_xm6 + abs(bootstrap_peak_v - peak_xm6))/2
+let bootstrap_peak_v = (bootstrap_peak_v + peak_xm11 + abs(bootstrap_peak_v - peak_xm11))/2
+let bootstrap_peak_v = (bootstrap_peak_v + peak_xm8 + abs(bootstrap_peak_v - peak_xm8))/2
+let bootstrap_peak_v = (bootstrap_peak_v + peak_xm9 + abs(bootstrap_peak_v - peak_xm9))/2
+let bootstrap_peak_v = (bootstrap_peak_v + peak_xm7 + abs(bootstrap_peak_v - peak_xm7))/2
+let bootstrap_peak_v = (bootstrap_peak_v + peak_xm12 + abs(bootstrap_peak_v - peak_xm12))/2
+let bootstrap_peak_v = (bootstrap_peak_v + peak_xm10 + abs(bootstrap_peak_v - peak_xm10))/2
+let bootstrap_peak_v = (bootstrap_peak_v + peak_xm13 + abs(bootstrap_peak_v - peak_xm13))/2
+let bootstrap_peak_v = (bootstrap_peak_v + peak_xmn + abs(bootstrap_peak_v - peak_xmn))/2
+let bootstrap_peak_v = (bootstrap_peak_v + peak_xmp + abs(bootstrap_peak_v - peak_xmp))/2
+print peak_xcb peak_xm3 peak_xm4 peak_xm5 peak_xm6 peak_xm11 peak_xm8 peak_xm9 peak_xm7 peak_xm12 peak_xm10 peak_xm13 peak_xmn peak_xmp bootstrap_peak_v
+
+* tone record for th_post
+wrdata th.dat vhd v(strobe)
 .endc
 
 .end

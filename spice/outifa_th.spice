@@ -24,6 +24,9 @@ XDPP vhp dummy_p vhp avdd sg13_lv_pmos w=6u l=0.13u $ half of xmpp
 XCHP vhp avss cap_cmim w=31.6u l=31.6u $ 1.5 pF, kt/c
 
 * bootstrap, positive side
+* The switch gate is pulled down through a diode and a cascode, so that no device carries more than avdd
+* across it while the gate falls from input plus avdd. The diode leaves the gate one threshold above
+* ground, and xm13p, which pass_p turns on in the hold, takes it the rest of the way.
 XCBP top_p bottom_p cap_cmim w=28.3u l=28.3u $ 1.2 pF, vgs 0.95 V at ss_cold
 XM3P avdd gate_p top_p top_p sg13_lv_pmos w=12u l=0.13u ng=2 $ recharges the boost capacitor within the hold
 XM4P bottom_p bottom_reset avss avss sg13_lv_nmos w=6u l=0.13u $ grounds the bottom plate within the hold
@@ -32,8 +35,10 @@ XM6P pass_p phi bottom_p avss sg13_lv_nmos w=2u l=0.13u $ turns xm8p on as track
 XM11P pass_p gate_p bottom_p avss sg13_lv_nmos w=2u l=0.13u $ follows the bottom plate, vsg of xm8p within 1.32 V
 XM8P gate_p pass_p top_p top_p sg13_lv_pmos w=8u l=0.13u ng=2 $ switch gate at 90% 0.4 ns into the track at ss_cold
 XM9P bottom_p gate_p inp avss sg13_lv_nmos w=8u l=0.13u ng=2 $ bottom plate at the input within 0.5 ns at ss_cold
-XM7P gate_p avdd pull_p avss sg13_lv_nmos w=10u l=0.13u ng=2 $ keeps xm10p below avdd of drain-source
-XM10P pull_p phib avss avss sg13_lv_nmos w=10u l=0.13u ng=2 $ gate fall sets the sampling instant
+XM7P gate_p gate_p pull_p avss sg13_lv_nmos w=20u l=0.13u ng=4 $ diode, drain-source within avdd while it conducts
+XM12P pull_p avdd cascode_p avss sg13_lv_nmos w=20u l=0.13u ng=4 $ cascode, stronger than xm10p so its source stays up
+XM10P cascode_p phib avss avss sg13_lv_nmos w=10u l=0.13u ng=2 $ gate fall sets the sampling instant
+XM13P gate_p pass_p pull_p avss sg13_lv_nmos w=0.5u l=0.13u $ shorts the diode once the hold begins, so the gate ends at ground
 XWTP top_p avss cparasitic c=10f $ estimated n-well and wiring of the boost top plate
 XWGP gate_p avss cparasitic c=5f $ estimated wiring of the switch gate
 
@@ -59,8 +64,10 @@ XM6N pass_n phi bottom_n avss sg13_lv_nmos w=2u l=0.13u $ matched to xm6p
 XM11N pass_n gate_n bottom_n avss sg13_lv_nmos w=2u l=0.13u $ matched to xm11p
 XM8N gate_n pass_n top_n top_n sg13_lv_pmos w=8u l=0.13u ng=2 $ matched to xm8p
 XM9N bottom_n gate_n inn avss sg13_lv_nmos w=8u l=0.13u ng=2 $ matched to xm9p
-XM7N gate_n avdd pull_n avss sg13_lv_nmos w=10u l=0.13u ng=2 $ matched to xm7p
-XM10N pull_n phib avss avss sg13_lv_nmos w=10u l=0.13u ng=2 $ matched to xm10p
+XM7N gate_n gate_n pull_n avss sg13_lv_nmos w=20u l=0.13u ng=4 $ matched to xm7p
+XM12N pull_n avdd cascode_n avss sg13_lv_nmos w=20u l=0.13u ng=4 $ matched to xm12p
+XM10N cascode_n phib avss avss sg13_lv_nmos w=10u l=0.13u ng=2 $ matched to xm10p
+XM13N gate_n pass_n pull_n avss sg13_lv_nmos w=0.5u l=0.13u $ matched to xm13p
 XWTN top_n avss cparasitic c=10f $ estimated n-well and wiring of the boost top plate
 XWGN gate_n avss cparasitic c=5f $ estimated wiring of the switch gate
 XCKN pass_n phib cap_cmim w=5.2u l=5.2u $ matched to xckp
