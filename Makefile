@@ -25,6 +25,16 @@ layout:
 		layout/outifa_preamp_array.tcl > build/layout/magic.log 2>&1
 	$(or $(PYTHON_EXE),python3) layout/extblock.py build/layout/outifa_preamp_array.raw.gds \
 		build/layout/outifa_preamp_array.gds outifa_preamp_array
+	# magic's own netlist comes from a copy of the configuration without the extracted key,
+	# because signoff extract hands back the project's netlist wherever that key is set
+	rm -f build/layout/magic/outifa_preamp_array.spice build/layout/outifa_preamp_array.merged.spice
+	grep -v '^extracted *=' signoff/outifa_preamp_array.toml > build/layout/outifa_preamp_array.magic.toml
+	# a layout that does not match leaves no netlist, and the build goes on so that lvs judges it
+	if signoff extract build/layout/outifa_preamp_array.magic.toml outifa_preamp_array \
+		--out build/layout/extract --to build/layout/magic > build/layout/extract.log 2>&1; then \
+		$(or $(PYTHON_EXE),python3) layout/merge_extracted.py build/layout/magic/outifa_preamp_array.spice \
+			build/layout/outifa_preamp_array.merged.spice; \
+	else tail -n 1 build/layout/extract.log; fi
 
 netlists: $(PYTHON)
 	$(PYTHON) spice/generate.py spice
@@ -53,7 +63,7 @@ crossings: all
 	done; done
 
 offset-long:
-	signoff sim signoff/outifa.toml slice_offset --corner ss_cold --at mode=1 --samples 200 -j 2 --out build/offset_long
+	signoff sim signoff/outifa.toml slice_offset --corner ff_cold --at mode=1 --samples 200 -j 2 --out build/offset_long
 
 clean:
 	rm -rf build/rtl build/signoff
