@@ -84,3 +84,115 @@ the plan, C1 to C3 from the second. Where a row is still open it stands in ``sig
      - ``rst_n`` may rise no earlier than 2 us after AVDD reaches 1.08 V. ``bias_startup``
        measures the core current at exactly that instant, and its settling error.
      - ``bias_startup`` (locked) and ``bias_settled`` (the project's own)
+
+Review of the first cut
+-----------------------
+
+The first cut (commit b7c3307) was reviewed by reading its netlists, benches, notes and CI
+records, with two short runs of the track-and-hold on the chip's own clock drive. Its
+measurement scripts were also run on records with known answers that the project had not seen.
+Findings R7 to R11 and S1 to S3 come from that review, L1 to L5 are lesser findings of the same
+review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R7
+     - The track-and-hold bench drove phi and phib from its own copy of the phase driver, held
+       the equaliser open and left out the top level's wire estimates. On the chip's own clock
+       stack the held difference moved by 3.2 to 10.3 mV between the hold edge and the strobe,
+       phi and phib crossed 29 to 31 ps apart at ss_cold, and the track-and-hold reopened 84 ps
+       after the strobe at ff_cold.
+     - major
+     - The ``th`` bench now runs outifa_clkgen, the bias, the ladder, the array with eqb wired
+       and the latch array on the strobe, and reads the held difference at the strobe. The phase
+       drivers were resized for phib's 2.3 times larger load and the track delay became an rppd
+       and cap_cmim pair with a bypass on the hold edge: crossing 4.6 to 7.1 ps, reopening 182
+       to 342 ps, hold at least 1.85 ns. The residue at the strobe (2.9 to 3.9 mV at tt and the
+       slow corners), HD3 at ss_hot and the bandwidth stay open.
+     - ``th_crossing``, ``th_reopen``, ``th_hold``, ``th_residue``, ``th_hd3`` at every corner
+       (the project's own), ``th_bandwidth``; open rows in ``signoff/pending``
+   * - R8
+     - The NAND set-reset latch loaded the two StrongARM outputs by its state, so the latch held
+       its last decision over about 2.9 mV at the slice input.
+     - major
+     - Equal inverters between the StrongARM outputs and a NOR set-reset latch. The slice bench
+       bisects both switching points in one transient and prints their midpoint and
+       half-difference.
+     - ``slice_hysteresis`` (the project's own) at every corner in both modes
+   * - R9
+     - The latch's 2 um x 0.13 um regeneration devices were left out of the offset budget, so
+       the slice sigma (3.84 mV) met its 4 mV limit by the draw.
+     - major
+     - Input pair and regeneration devices sized in the offset budget (see the design notes).
+       ``make offset-long`` runs 200 samples at the worst corner.
+     - ``offset_sigma`` (locked), ``make offset-long``
+   * - R10
+     - The bootstrap's pull-down cascode saw 1.61 V across drain and source at ff_cold.
+     - major
+     - The cascode became a diode over a cascode with its gate at AVDD, and a small device
+       shorts the diode in hold: 0.88 V at most. The turn-on device still sees 1.39 to 1.51 V at
+       the start of the hold, so the row stays open.
+     - ``th_bootstrap_peak`` (the project's own) at every corner; open in ``signoff/pending``
+   * - R11
+     - A fast-mode cycle cost 29 s, so CI took 81 minutes. Raising trtol made Icarus report
+       time reversals.
+     - blocker
+     - The time reversal came from the encoder's 10 ps output delay under d_cosim, which cut
+       accepted steps back behind the time Icarus had reached. With a 300 ps delay, trtol 7 and
+       KLU a cycle costs half the time with no error line. The codes of a 128-sample ramp differ
+       from the old settings' in 5 samples at tt and 1 at ss_cold, by one code each, which is
+       open (see the design notes). The drawn array adds parallel fingers and row dummies to
+       every run.
+     - CPU of each full-chip bench and CI's wall time and core-minutes in the design notes
+   * - S1
+     - A coherent record whose even harmonics are exactly zero was refused, because HD2 came
+       out as minus infinity.
+     - major
+     - A harmonic or error with no power prints at -300 dBc.
+     - tests of model/spectrum.py: odd harmonics only, a pure tone, an ideal quantiser
+   * - S2
+     - A tone that is not on its bin was accepted and gave a meaningless SNDR.
+     - major
+     - The largest bin must be the signal bin, and a sine fit must put the tone within 0.002
+       of a bin of it.
+     - tests of model/spectrum.py at 61.003 to 61.45 bins and at other bins
+   * - S3
+     - A record that ends in the middle of a number was read as complete.
+     - major
+     - A record whose last line has no line end is refused as cut short.
+     - tests of model/records.py and model/ramp_post.py
+   * - L1
+     - The dummy latches loaded op0 and on64 twice and on0 and op64 once.
+     - minor
+     - Three dummy latches at each end give both outputs of each end dummy and the outer output
+       of each end preamp two latch inputs; the sixth input at each end is grounded.
+     - spice/generate.py, ``dc_fast`` edge DNL
+   * - L2
+     - The thermometer bits and dclk carried no wire or input load.
+     - minor
+     - 12 fF on each bit and 30 fF on dclk, estimates until the encoder is routed.
+     - the full-chip netlist
+   * - L3
+     - The bias start-up was shown for one supply ramp only.
+     - minor
+     - 100 ns and 1 ms ramps at 0 and 85 C; the settled current is taken at the supply of the
+       instant, because a slow ramp is still rising 2 us after it passes 1.08 V.
+     - ``bias_startup_ramps``, ``bias_settled_ramps`` (the project's own)
+   * - L4
+     - No bench showed a mode change.
+     - minor
+     - ``mode_change`` toggles the mode pin of the bias and array and compares their supply
+       current 2 us after each change with its settled value.
+     - ``mode_settle_lp``, ``mode_settle_fast`` (the project's own)
+   * - L5
+     - CI stopped where iverilog was missing.
+     - minor
+     - .ci/run installs it, as it does make and python3-venv.
+     - CI on a clean clone

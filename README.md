@@ -49,20 +49,27 @@ of the project's own rows.
 
 ## Use
 
-Two commands, from a clone:
+From a clone:
 
-    make ramp    # the whole converter on the fast-mode ramp at tt: prints its codes and power (about an hour)
-    make test    # the project's tests, then signoff run on every configuration in signoff/ (about 80 minutes on 8 cores)
+    make quick       # the whole converter on a 20-sample fast-mode ramp at tt (about 10 minutes of one core)
+    make ramp        # the 128-sample fast-mode ramp at tt (about 40 minutes)
+    make test        # the project's tests, then signoff run on every configuration in signoff/
 
-`make test` is what CI runs (`.ci/run`, which also builds the Python environment and the
-encoder for d_cosim). `make netlists` rewrites the generated ladder, array and top-level
-netlists from `spice/generate.py`, and `make plots` redraws the two plots from the records of the
-last `make test`.
+`make test` is what CI runs (`.ci/run`, which also builds the Python environment, the encoder
+for d_cosim and the layout). `make layout` draws the preamp array into build/layout/ with Magic,
+`make netlists` rewrites the generated ladder, array and top-level netlists from
+`spice/generate.py`, `make crossings` runs each block's bench at the corners that lie between
+the sign-off corners (bench/design.toml), `make offset-long` runs 200 mismatch samples of the
+slice at its worst corner, and `make plots` redraws the plots from the records of the last
+`make test`.
 
 ## Tools
 
-The project needs ngspice 45 with its XSPICE code models and ivlng (Icarus under d_cosim),
-Icarus Verilog, Python 3 with numpy, scipy and pytest (installed by `make venv`), the IHP SG13G2
-PDK under `$PDK_ROOT`, and the `signoff` command, which runs the benches at every corner and
-judges them against `signoff/outifa.limits.toml`. Only a run whose last line is SIGNOFF PASS is
-signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45 with KLU, its XSPICE code models and ivlng (Icarus under
+d_cosim), Icarus Verilog, Magic and KLayout with the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3
+with numpy, scipy and pytest (installed by `make venv`), and the `signoff` command. `signoff`
+is the project's sign-off: it runs the benches at every corner, draws the mismatch samples,
+checks the layout (DRC, LVS, extraction) and judges every figure against the limits in
+`signoff/outifa.limits.toml` and `signoff/outifa_preamp_array.limits.toml`. Only a run whose
+last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands
+on the pending list, `signoff/pending`.
