@@ -274,3 +274,16 @@ hold so that the switch gate ends at 0.02 V. A first version of that device went
 plate and left 0.07 to 0.23 V at ss_cold. The turn-on device (xm6) still sees 1.39 to 1.51 V as
 the hold starts, because the kick capacitor and xm5 lift pass_p above the input before the
 bottom plate is reset.
+
+Overdrive recovery with the drawn array
+---------------------------------------
+
+On the schematic array the preamp output shift after a full-scale overdrive is 1.02 mV at
+ss_hot, but with the extracted array it is 7.55 mV against 1.25 mV (0.41 mV at tt, ``signoff sim
+... overdrive``). The old clock generator gave 5.18 mV and the old latch 6.99 mV with the same
+extracted array, so the layout is the cause. Each preamp output carries about 70 fF of wiring,
+22 fF of it to the other output of the same preamp, which the equaliser must discharge within
+the track phase. Releasing the equaliser before the hold edge, tried against the residue of
+the track-and-hold, made the shift worse (5.9 mV at tt), because the preamps then follow a
+track-and-hold that is still settling from the overdrive and saturate again. The output pair is
+still to be spaced apart in the layout, or the equaliser widened, so the row stands open.
