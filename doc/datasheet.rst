@@ -74,8 +74,9 @@ Timing
 
 The sample clock cks is clk in fast mode and clk/4 in low-power mode. The latches are strobed on
 the rising edge of cks and reset while it is low. The track-and-hold tracks while its phase phi
-is high; phi follows cks 120 to 300 ps after the strobe, so the hold ends after the latches have
-started to regenerate, and the falling edge of phi is the sampling instant. The preamp outputs
+is high; tracking starts 180 to 340 ps after the strobe, so the hold ends after the latches have
+started to regenerate, and the falling edge of phi is the sampling instant. The hold lasts at
+least 1.85 ns in fast mode. The preamp outputs
 are shorted from 0.5 ns after the strobe until the hold begins, so each hold starts from a zero
 difference. The encoder registers the thermometer code on the rising edge of dclk, which is the
 falling edge of cks, and presents the code two dclk cycles after its sample.
@@ -158,30 +159,55 @@ whose current rises with temperature and falls at the slow corner.
      - 3.1 (tt), 2.8 (ss_hot)
      - none (plan: 3 after averaging)
 
-.. list-table:: Blocks
+.. list-table:: Blocks, fast mode (``signoff sim signoff/outifa.toml BENCH --corner C`` on 2026-12-21, extracted array)
    :header-rows: 1
 
    * - Figure
      - Result
      - Budget
-   * - T/H on-resistance at 0.60 V, each side
-     - 24 ohm (tt), 33 ohm (ss_cold), 36 ohm (ss_hot), 19 ohm (ff_cold)
-     - 100 ohm at ss_cold
+   * - T/H held difference off a straight line at the strobe, -0.4 to +0.4 V
+     - 3.47 mV (tt), 4.70 mV (ss_hot), 2.34 mV (ss_cold), 0.43 mV (ff_cold)
+     - 1 mV, missed
+   * - T/H HD3 at 119 MHz, -1 dBFS, read at the strobe
+     - -45.1 dBc (tt), -38.1 dBc (ss_hot), -47.4 dBc (ss_cold), -63.5 dBc (ff_cold)
+     - -45 dBc, missed at ss_hot
    * - T/H track bandwidth, 50 ohm source and array load
-     - 712 MHz (tt), 620 MHz (ss_cold), 589 MHz (ss_hot), 793 MHz (ff_cold)
+     - 562 MHz (tt), 458 MHz (ss_hot), 463 MHz (ss_cold), 643 MHz (ff_cold)
      - 700 MHz at the slow corners, missed
-   * - T/H HD3 at 119 MHz, -1 dBFS
-     - -47.7 dBc (tt), -52.4 dBc (ss_cold), -43.8 dBc (ss_hot), -52.8 dBc (ff_cold)
-     - -45 dBc at ss_cold
-   * - T/H differential pedestal at full scale
-     - 0.46 to 0.92 mV, worst at ff_cold
-     - 1 mV
+   * - Phase crossing of phi and phib
+     - 4.9 to 6.5 ps
+     - 10 ps
+   * - Tracking after the strobe, and hold
+     - 182 to 342 ps, at least 1.85 ns
+     - at least 150 ps, at least 1.7 ns
+   * - Largest voltage across two terminals of a bootstrap device
+     - 1.40 V (ff_cold) to 1.50 V (ss_hot, ss_cold)
+     - 1.32 V, missed
+   * - Strobe skew over the latch clock inputs (``clkgen``, schematic)
+     - 3.8 to 5.5 ps, both modes
+     - 20 ps
+   * - Slice offset sigma, 30 samples, each corner and mode (``slice_offset``)
+     - 2.96 to 3.29 mV
+     - 4.0 mV (design target 3.3 mV)
+   * - Slice hysteresis, 30 samples, each corner and mode
+     - -0.08 to 0 mV
+     - 0.3 mV
+   * - Latch decision from 1 mV, strobe to q
+     - 438 ps (tt), 787 ps (ss_cold)
+     - 0.5 ns, missed at the slow corners
    * - Preamp zero-crossing shift after a full-scale overdrive
-     - -1.01 mV (ss_hot) to 0.03 mV (ff_cold)
-     - 1.25 mV (the project's own)
-   * - Bias core current 2 us after AVDD reaches 1.08 V, 0 and 85 C
+     - 0.41 mV (tt), 7.55 mV (ss_hot)
+     - 1.25 mV, missed at ss_hot with the drawn array
+   * - Bias core current 2 us after AVDD reaches 1.08 V, 0 and 85 C, 100 ns to 1 ms ramps
      - 15.6 uA (slow, 0 C) to 32.6 uA (fast, 85 C), settled within 0.01%
      - at least 10 uA
+   * - Bias and array supply current 2 us after a mode change
+     - settled to 0.01%
+     - 2%
+
+The latch decision time and the slice figures come from the slice bench and from a latch bench
+outside the sign-off; the strobe skew comes from the clock generator bench with the schematic
+array. The crossings of the operating ranges are in doc/crossings.rst.
 
 .. image:: ramp_fast_tt.png
 .. image:: dnl_fast_tt.png
@@ -189,10 +215,25 @@ whose current rises with temperature and falls at the slow corner.
 Both plots are drawn by ``make plots`` (model/plots.py) from the records of the run above: the
 codes of the fast-mode ramp at tt, and the DNL of mismatch sample 1 at tt.
 
+Layout
+------
+
+The preamp array, the core of the macro, is drawn: 32 preamps and two end dummies, each four
+preamps wide, at a 26 um pitch, with common-centroid input pairs, dummy devices closing each
+row, the averaging and termination resistors, and the ladder taps in order along one edge. It
+measures about 1,072 um x 130 um, 139,230 um2 (``signoff run signoff/outifa_preamp_array.toml``
+on 2026-12-21). Its extracted netlist (capacitance only, parallel fingers merged) replaces the
+schematic in every bench that holds the array. The other blocks are schematic, with estimated
+wire loads.
+
+.. image:: outifa_preamp_array.png
+
 Not run
 -------
 
 The error and noise model, and so model SNDR and its comparison with the transistors, are not
-built. The encoder has not been through its own bench or the stock flow. Nothing is drawn, so
-every figure is from the schematic and no extracted figure exists. Low-power mode has no
-overdrive bench.
+built. The encoder has not been through its own bench or the stock flow. Only the preamp array
+is drawn; the track-and-hold, ladder, latches, bias and clock generator are schematic. Wire
+resistance in the array is not extracted, so IR drop and electromigration are not checked, and
+the array has no LEF, antenna or density check. Low-power mode has no overdrive bench. The
+200-sample slice run (``make offset-long``) was not run.

@@ -81,11 +81,13 @@ def run_deck(folder):
     assert pdk_root, "PDK_ROOT is not set"
     shutil.copy(Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", folder)
 
-    # ngspice lowercases the .vvp path and hangs on a file it can't open, so both are checked here
-    assert str(VVP) == str(VVP).lower(), f"ngspice would lowercase {VVP}"
+    # ngspice lowercases the .vvp path and hangs on a file it can't open, so the design is copied
+    # into the run folder and its path checked there
+    shutil.copytree(ROOT / "build" / "rtl", folder / "build" / "rtl")
+    assert str(folder) == str(folder).lower(), f"ngspice would lowercase {folder}"
     subcircuit = SUBCIRCUIT.read_text()
     assert "$ROOT/build/rtl/outifa_encoder.vvp" in subcircuit
-    (folder / "outifa_encoder.spice").write_text(subcircuit.replace("$ROOT", str(ROOT)))
+    (folder / "outifa_encoder.spice").write_text(subcircuit.replace("$ROOT", str(folder)))
     write_stimulus(folder / "stimulus.sp")
     shutil.copy(CASE, folder / CASE.name)
 
