@@ -89,11 +89,13 @@ codes are valid 2 us later.
 Figures
 -------
 
-Every figure comes from the schematic, with estimated wire loads, in one run: ``signoff run
-signoff/outifa.toml`` in CI on commit 7b803f6 (2026-12-20). Corners: tt (1.2 V, 27 C), ss_hot
-(1.08 V, 85 C), ss_cold (1.08 V, 0 C), ff_cold (1.32 V, 0 C), with the passives' worst case on
-the slow corners and best case on the fast one. Mismatch figures use the kit's mismatch models
-with signoff's fixed seeds.
+The figures of the whole converter and of static linearity come from one run: ``.ci/run`` on a
+clean clone of commit 6f43b88 (2026-12-21), whose ``signoff run signoff/outifa.toml`` ended in
+SIGNOFF OPEN with every failing row on the pending list. The preamp array is simulated from its
+extracted netlist; the other blocks are schematic with estimated wire loads. Corners: tt (1.2 V,
+27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, 0 C), ff_cold (1.32 V, 0 C), with the passives'
+worst case on the slow corners and best case on the fast one. Mismatch figures use the kit's
+mismatch models with signoff's fixed seeds.
 
 .. list-table:: Whole converter (``ramp_fast``, ``ramp_lp``)
    :header-rows: 1
@@ -114,28 +116,29 @@ with signoff's fixed seeds.
      - 0, 63, 0
      - 0, 63, 0
    * - AVDD power, fast mode (mW)
-     - 12.74
-     - 11.13
-     - 8.46
-     - 15.82
+     - 13.58
+     - 11.78
+     - 9.09
+     - 16.93
    * - of which clock generator (mW)
-     - 0.93
-     - 0.72
-     - 0.72
-     - 1.18
+     - 1.14
+     - 0.89
+     - 0.89
+     - 1.45
    * - AVDD power, low-power mode (mW)
-     - 3.54
-     - 3.08
-     - 2.33
-     - 4.40
+     - 3.75
+     - 3.24
+     - 2.49
+     - 4.68
    * - of which clock generator (mW)
-     - 0.25
-     - 0.20
-     - 0.20
-     - 0.32
+     - 0.31
+     - 0.24
+     - 0.24
+     - 0.39
 
-The power limits (14 mW and 4 mW) apply at tt only. The power moves with the constant-gm bias,
-whose current rises with temperature and falls at the slow corner.
+The power limits (14 mW and 4 mW) apply at tt only, where the margins are 0.42 mW and 0.25 mW.
+The power moves with the constant-gm bias, whose current rises with temperature and falls at
+the slow corner.
 
 .. list-table:: Static linearity and matching
    :header-rows: 1
@@ -144,20 +147,26 @@ whose current rises with temperature and falls at the slow corner.
      - Result
      - Limit
    * - Largest DNL, fast mode, 10 samples at each corner
-     - 0.176 LSB (tt), 0.257 LSB (ss_hot), worst of 40 runs 0.257 LSB
-     - 0.5 LSB (stretch 0.3 LSB)
+     - 0.170 LSB (tt), 0.304 LSB (ss_hot), 0.177 LSB (ss_cold), 0.186 LSB (ff_cold)
+     - 0.5 LSB (stretch 0.3 LSB, missed at ss_hot)
    * - Largest DNL, low-power mode, tt, 10 samples
-     - 0.226 LSB
+     - 0.185 LSB
+     - 0.5 LSB
+   * - Largest DNL of the extracted array alone with its ladder (``array_dc``), 10 samples
+     - 0.153 LSB (tt), 0.300 LSB (ss_hot)
      - 0.5 LSB
    * - Edge DNL without mismatch, tt, fast and low-power mode
-     - 0.010 LSB and 0.021 LSB
+     - 0.023 LSB and 0.042 LSB
      - 0.1 LSB (the project's own)
    * - Slice offset sigma, 30 samples, each corner and mode
-     - 2.91 to 3.84 mV, worst at ff_cold, fast mode
+     - 2.96 to 3.26 mV, worst at ff_cold, fast mode
      - 4.0 mV
-   * - Array gain at the latch inputs, fast mode
-     - 3.1 (tt), 2.8 (ss_hot)
-     - none (plan: 3 after averaging)
+   * - Array gain at the latch inputs and output common mode, fast mode, sample 1
+     - 3.25 and 0.84 V (tt), 2.67 and 0.67 V (ss_hot), 3.19 and 0.78 V (ss_cold), 3.42 and
+       0.98 V (ff_cold)
+     - none (plan: gain 3 after averaging, common mode 0.75 to 0.95 V)
+
+The output common mode at ss_hot lies under the 0.75 V of the plan, which costs gain there.
 
 .. list-table:: Blocks, fast mode (``signoff sim signoff/outifa.toml BENCH --corner C`` on 2026-12-21, extracted array)
    :header-rows: 1
@@ -212,8 +221,9 @@ array. The crossings of the operating ranges are in doc/crossings.rst.
 .. image:: ramp_fast_tt.png
 .. image:: dnl_fast_tt.png
 
-Both plots are drawn by ``make plots`` (model/plots.py) from the records of the run above: the
-codes of the fast-mode ramp at tt, and the DNL of mismatch sample 1 at tt.
+Both plots are drawn by ``make plots`` (model/plots.py) from the records of the CI run above: the
+codes of the fast-mode ramp at tt, and the DNL of mismatch sample 1 at tt, both with the
+extracted array.
 
 Layout
 ------

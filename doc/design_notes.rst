@@ -117,8 +117,20 @@ there. At reltol = 1e-3 the held voltage is solved to about 1 mV in either setti
 set of codes is the more accurate one, but the codes are not the same, which the rule for this
 change asked of it. The new settings are kept, because the old ones cost twice the time, and
 the question of a reference run at a tighter reltol stays open. Scaled by the 1.17 that the
-loaded machine cost against the 29 s measured before on an idle core, a fast cycle costs about
-14.5 s on an idle core.
+loaded machine cost against the 29 s measured before on an idle core, a fast cycle of the first
+cut costs about 14.5 s on an idle core.
+
+The repairs of this work add devices to every full-chip run: two inverters in each latch, two
+more dummy latches, the bootstrap and clock-generator changes, and the extracted array, whose
+parallel fingers are merged (1,226 MOS instances to 508) but whose 5,543 wiring capacitors stay.
+In the clean-clone CI run of commit 6f43b88, with eight ramp runs on eight cores,
+``ramp_fast`` took 2,810 to 3,088 s a corner (21 to 23 s a cycle) and ``ramp_lp`` 1,878 to
+1,981 s. The 15 s a cycle of the plan is missed by about a third.
+That CI run took 78 minutes of wall time and about 560 core-minutes on 8 cores (the CPU of its
+process tree, sampled every 20 s), against the 75 minutes aimed at. The eight ramp runs started
+first and held every core for 31 to 33 minutes; the slice, DC, track-and-hold and clock
+generator runs filled the cores after the low-power ramps ended, and the drawn array's own
+configuration, with its planted fault, took the last 5 minutes.
 Encoder under d_cosim
 ---------------------
 

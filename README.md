@@ -22,30 +22,73 @@ mode --> outifa_bias (x1 or x1/4) --> preamp tails and bleeds; mode --> array lo
 
 ## Results
 
-Every figure below comes from the schematic (transistors with estimated wire loads; nothing is
-drawn yet) and from one run: `signoff run signoff/outifa.toml` in CI on commit 7b803f6
-(2026-12-20), whose circuits and benches are those of this tree. Its verdict was SIGNOFF OPEN
-after 81 minutes. Corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, 0 C) and
-ff_cold (1.32 V, 0 C). The datasheet (doc/datasheet.rst) gives ports, timing and every figure.
+The table below is the sign-off table of one run: `.ci/run` on a clean clone of commit
+6f43b88 (2026-12-21), which ran `signoff run` on signoff/outifa.toml and
+signoff/outifa_preamp_array.toml and ended in SIGNOFF OPEN for signoff/outifa.toml and SIGNOFF PASS for the array
+after 78 minutes, about 560 core-minutes on 8 cores. The preamp array is
+drawn, and every bench that holds it simulates its extracted netlist; the other blocks are
+schematic with estimated wire loads, which the Status column calls "on the schematic". Corners
+are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, 0 C) and ff_cold (1.32 V, 0 C),
+with the passives' worst case on the slow corners and best case on the fast one. The datasheet
+(doc/datasheet.rst) gives ports, timing and the block figures, and doc/crossings.rst the runs
+at the crossings of the operating ranges.
 
-| Figure | Limit | Result | Source |
-|---|---|---|---|
-| Codes seen, fast-mode 128-sample full-scale ramp | 64 at every corner | 64 at every corner | schematic |
-| Low-power 40-sample ramp: first code, last code, reversals | 0, 63, 0 | 0, 63, 0 at every corner | schematic |
-| Largest DNL, latch-input zero crossings, fast mode, 10 mismatch samples | 0.5 LSB | 0.257 LSB (ss_hot) | schematic |
-| Largest DNL, low-power mode, tt, 10 mismatch samples | 0.5 LSB | 0.226 LSB | schematic |
-| Slice offset sigma, 30 mismatch samples, both modes | 4.0 mV | 3.84 mV (ff_cold, fast) | schematic |
-| AVDD power, fast mode, tt, encoder excluded | 14 mW | 12.74 mW (clock generator 0.93 mW) | schematic |
-| AVDD power, low-power mode, tt | 4 mW | 3.54 mW (clock generator 0.25 mW) | schematic |
-| Bias core current 2 us after AVDD reaches 1.08 V, 0 and 85 C | at least 10 uA | 15.6 to 32.6 uA | schematic |
-| Model SNDR at the slow corners, and model against transistors | 33.5 dB, 1.5 dB | not built | none |
+| Row | Limit | Worst | Unit | Where | Status |
+|---|---|---|---|---|---|
+| Codes seen, fast-mode 128-sample ramp, typical (transistors) | at least 64 | 64 | codes | tt | met on the schematic |
+| Codes seen, fast-mode 128-sample full-scale ramp, every corner (transistors) | at least 64 | 64 | codes | tt | met on the schematic |
+| First code, low-power 40-sample ramp (transistors) | at most 0 | 0 | code | tt | met on the schematic |
+| Last code, low-power 40-sample ramp (transistors) | at least 63 | 63 | code | tt | met on the schematic |
+| Decreasing steps, low-power 40-sample ramp (transistors) | at most 0 | 0 | steps | tt | met on the schematic |
+| Largest \|DNL\|, fast mode, 10 mismatch samples, every corner (extracted array once drawn) | at most 0.5 | 0.30408 | LSB | ss_hot sample 4 | met on the schematic |
+| Largest \|DNL\|, low-power mode, 10 mismatch samples, typical | at most 0.5 | 0.18454 | LSB | tt sample 3 | met on the schematic |
+| Largest \|DNL\| within 0.3 LSB, fast mode (stretch) | at most 0.3 | 0.30408 | LSB | ss_hot sample 4 | missed on the schematic (stretch) |
+| Input-referred offset sigma of one slice before averaging, both modes (transistors) | at most 4 | 3.261 | mV | ff_cold mode=1, sigma of 30 samples | met on the schematic |
+| Model SNDR, fast mode, input at 61/128 of the clock, -1 dBFS, slow corners | at least 33.5 |  | dB |  | not measured |
+| Model SNDR of at least 35.5 dB (stretch) | at least 35.5 |  | dB |  | not measured (stretch) |
+| \|model - transistor\| SNDR, 128-sample coherent record, typical, fast mode | at most 1.5 |  | dB |  | not measured |
+| Analog-supply power, fast mode, typical (transistors) | at most 14 | 13.582 | mW | tt | met on the schematic |
+| Analog-supply power, low-power mode, typical (transistors) | at most 4 | 3.7465 | mW | tt | met on the schematic |
+| Bias core current after a supply ramp from 0 V, at 0 and 85 C, every corner | at least 10 | 15.623 | uA | ss_hot temp=0 | met on the schematic |
+| Encoder self-checking bench against the model | at most 0 |  | mismatches |  | not measured |
+| Unknown output bits after reset in Icarus | at most 0 |  | bits |  | not measured |
+| Worst setup slack at 250 MHz, slow and fast corners, 5% derate | at least 0 |  | ns |  | not measured |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  | not measured |
+| Violations left after detailed routing | at most 0 |  | violations |  | not measured |
+| Largest \|DNL\| of the two steps at each end, fast mode, no mismatch (schematic) | at most 0.1 | 0.022623 | LSB | tt | met on the schematic |
+| Largest \|DNL\| of the two steps at each end, low-power mode, no mismatch (schematic) | at most 0.1 | 0.041959 | LSB | tt | met on the schematic |
+| Core current 2 us after AVDD reaches 1.08 V, against its final value | at least -2, at most 2 | -0.00076627 | % | ss_hot temp=85 | met on the schematic |
+| Input-referred shift of a preamp zero crossing after a full-scale overdrive in the sample before, fast mode | at least -1.25, at most 1.25 | 7.5476 | mV | ss_hot | missed on the schematic |
+| Half the distance between the slice switching points reached from below and from above, input-referred, both modes (transistors) | at least -0.3, at most 0.3 | -0.078125 | mV | tt mode=1 | met on the schematic |
+| Track-and-hold HD3 at 119 MHz, -1 dBFS, read at the strobe on the chip's own clock generator and loads (schematic) | at most -45 | -38.124 | dBc | ss_hot | missed on the schematic |
+| Held difference at the strobe, -0.4 to +0.4 V, less its straight line, on the chip's own clock generator and loads (schematic) | at most 1 | 4.6977 | mV | ss_hot | missed on the schematic |
+| Time between the phi and phib crossings at the hold and track edges, in the track-and-hold bench (schematic) | at most 10 | 6.46 | ps | ss_hot | met on the schematic |
+| Strobe to the start of tracking, so the hold ends after the latches regenerate (schematic) | at least 150 | 181.77 | ps | ff_cold | met on the schematic |
+| Hold edge to the strobe, fast mode (schematic) | at least 1.7 | 1.8468 | ns | ss_cold | met on the schematic |
+| Largest gate-source, gate-drain or drain-source voltage of any bootstrap device or switch, and across the boost capacitor (schematic) | at most 1.32 | 1.5031 | V | ss_hot | missed on the schematic |
+| Track bandwidth with the 50 ohm source and the array load (schematic) | at least 700 | 458.29 | MHz | ss_hot | missed on the schematic |
+| Time between the phi and phib crossings, fast mode (schematic) | at most 10 | 5.955 | ps | ss_hot | met on the schematic |
+| Time between the phi and phib crossings, low-power mode (schematic) | at most 10 | 6.48 | ps | ss_hot | met on the schematic |
+| Strobe skew over the 67 latch clock inputs along the estimated strobe line, fast mode (schematic) | at most 20 | 5.53 | ps | ff_cold | met on the schematic |
+| Strobe skew over the 67 latch clock inputs along the estimated strobe line, low-power mode (schematic) | at most 20 | 5.54 | ps | ff_cold | met on the schematic |
+| Bias core current 2 us after AVDD reaches its level, supply ramps of 100 ns and 1 ms | at least 10 | 15.623 | uA | ss_hot temp=0 tramp=100n | met on the schematic |
+| Core current 2 us after AVDD reaches its level against its final value, supply ramps of 100 ns and 1 ms | at least -2, at most 2 | -0.00076627 | % | ss_hot temp=85 tramp=100n | met on the schematic |
+| Bias and array supply current 2 us after the mode pin falls, against its settled value | at least -2, at most 2 | 0 | % | tt | met on the schematic |
+| Bias and array supply current 2 us after the mode pin rises, against its settled value | at least -2, at most 2 | 0 | % | tt | met on the schematic |
+| Largest \|DNL\| from the latch-input zero crossings of a DC sweep of the extracted preamp array with its ladder, fast mode, 10 mismatch samples | at most 0.5 | 0.15288 | LSB | tt sample 7 | met |
+| Largest \|DNL\| from the latch-input zero crossings of a DC sweep of the extracted array, fast mode, 10 mismatch samples at the slow and fast corners | at most 0.5 | 0.29983 | LSB | ss_hot sample 4 | met |
+
+At tt the analog supply takes 13.58 mW in fast mode and 3.75 mW in low-power mode, 0.42 mW and
+0.25 mW under the limits. The drawn array measures 139,230 um2 (about 1,072 um x 130 um).
 
 ![Fast-mode ramp at tt](doc/ramp_fast_tt.png) ![DNL at tt](doc/dnl_fast_tt.png)
+![Preamp array layout](doc/outifa_preamp_array.png)
 
-Rows still open stand in `signoff/pending`: the error and noise model with its two rows, the
-encoder's own bench and stock flow, the drawn preamp array, the four planted faults, and the
-track-and-hold bandwidth at the slow corners (589 MHz at ss_hot against 700 MHz), which is one
-of the project's own rows.
+Every row that is not met stands in `signoff/pending` with its best figure: the error and noise
+model with its two rows, the encoder's own bench and stock flow, two planted faults that come
+with them, the track-and-hold's residue at the strobe, HD3 at ss_hot, bandwidth at the slow
+corners and bootstrap stress, the overdrive recovery at ss_hot with the drawn array, and four
+cases found at the crossings.
 
 ## Use
 
