@@ -36,13 +36,21 @@ def bin_powers(samples):
     return power
 
 
-def tone_bin(samples, signal_bin):
-    """Frequency in bins of the sine, within half a bin of signal_bin, that fits the record best."""
+def tone_bin(samples, signal_bin, harmonic_bins=()):
+    """Frequency in bins of the sine, within half a bin of signal_bin, that fits the record best.
+
+    A short record can put a folded harmonic in the bin next to the signal, where it would pull a fit
+    of the sine alone off its bin, so the harmonic bins given are fitted with it at their own bins.
+    """
     index = np.arange(len(samples))
+    fixed = [np.ones(len(samples))]
+    for harmonic in harmonic_bins:
+        angle = 2 * np.pi * harmonic * index / len(samples)
+        fixed += [np.sin(angle), np.cos(angle)]
 
     def residual(frequency):
         angle = 2 * np.pi * frequency * index / len(samples)
-        basis = np.column_stack([np.sin(angle), np.cos(angle), np.ones(len(samples))])
+        basis = np.column_stack([*fixed, np.sin(angle), np.cos(angle)])
         weights, *_ = np.linalg.lstsq(basis, samples, rcond=None)
         return np.sum((samples - basis @ weights) ** 2)
 
@@ -55,8 +63,11 @@ def decibels(ratio):
     return max(10 * np.log10(ratio), FLOOR_DB) if ratio > 0 else FLOOR_DB
 
 
-def analyse(samples, length, signal_bin):
-    """Signal power, SNDR, HD2, HD3 and SFDR of a coherent record, with no window."""
+def analyse(samples, length, signal_bin, fitted_orders=()):
+    """Signal power, SNDR, HD2, HD3 and SFDR of a coherent record, with no window.
+
+    The harmonics of fitted_orders are fitted with the tone when its bin is checked.
+    """
     samples = np.asarray(samples, dtype=float)
     if samples.ndim != 1 or len(samples) != length:
         raise ValueError(f"the record holds {samples.size} samples, not {length}")
@@ -66,6 +77,9 @@ def analyse(samples, length, signal_bin):
         raise ValueError(f"signal bin {signal_bin} lies outside 1 to {(length - 1) // 2}")
     if gcd(signal_bin, length) != 1:
         raise ValueError(f"signal bin {signal_bin} is not coprime with {length}, so the record is not coherent")
+    harmonics = {harmonic_bin(order, signal_bin, length) for order in fitted_orders}
+    if len(harmonics) < len(fitted_orders) or signal_bin in harmonics or 0 in harmonics:
+        raise ValueError(f"the harmonics of bin {signal_bin} fold onto each other, the signal or DC in {length} samples")
 
     power = bin_powers(samples)
     signal = power[signal_bin]
@@ -74,7 +88,7 @@ def analyse(samples, length, signal_bin):
     largest = int(np.argmax(power[1:])) + 1
     if largest != signal_bin:
         raise ValueError(f"the largest tone is in bin {largest}, not in the signal bin {signal_bin}")
-    offset = tone_bin(samples, signal_bin) - signal_bin
+    offset = tone_bin(samples, signal_bin, sorted(harmonics)) - signal_bin
     if abs(offset) > BIN_TOLERANCE:
         raise ValueError(f"the tone lies {offset:+.4f} of a bin from bin {signal_bin}, so the record is not coherent")
 

@@ -1,10 +1,7 @@
 import argparse
 import sys
 
-from math import gcd
-
 import numpy as np
-from scipy.optimize import minimize_scalar
 
 from model import records, spectrum
 
@@ -48,58 +45,10 @@ def strobed(time, values, clock, first, period, count):
     return np.interp(edges, time, values)
 
 
-def tone_bin(samples, signal_bin, harmonic_bins):
-    """Frequency in bins, within half a bin of signal_bin, of the sine that fits the record best.
-
-    A short record puts the folded third harmonic in the bin next to the signal, where it would pull a fit
-    of the sine alone off its bin, so the harmonics are fitted with it at their own bins.
-    """
-    index = np.arange(len(samples))
-    fixed = [np.ones(len(samples))]
-    for harmonic in harmonic_bins:
-        angle = 2 * np.pi * harmonic * index / len(samples)
-        fixed += [np.sin(angle), np.cos(angle)]
-
-    def residual(frequency):
-        angle = 2 * np.pi * frequency * index / len(samples)
-        basis = np.column_stack([*fixed, np.sin(angle), np.cos(angle)])
-        weights, *_ = np.linalg.lstsq(basis, samples, rcond=None)
-        return np.sum((samples - basis @ weights) ** 2)
-
-    found = minimize_scalar(residual, bounds=(signal_bin - 0.5, signal_bin + 0.5), method="bounded",
-                            options={"xatol": 1e-6})
-    return found.x
-
-
 def analyse(samples, length, signal_bin):
-    """HD2, HD3 and SNDR of a coherent record, with no window."""
-    samples = np.asarray(samples, dtype=float)
-    if samples.ndim != 1 or len(samples) != length:
-        raise ValueError(f"the record holds {samples.size} samples, not {length}")
-    if not np.all(np.isfinite(samples)):
-        raise ValueError(f"sample {np.flatnonzero(~np.isfinite(samples))[0]} is not a finite number")
-    if not 0 < signal_bin < length / 2:
-        raise ValueError(f"signal bin {signal_bin} lies outside 1 to {(length - 1) // 2}")
-    if gcd(signal_bin, length) != 1:
-        raise ValueError(f"signal bin {signal_bin} is not coprime with {length}, so the record is not coherent")
-    harmonics = {spectrum.harmonic_bin(order, signal_bin, length) for order in (2, 3)}
-    if len(harmonics) < 2 or signal_bin in harmonics or 0 in harmonics:
-        raise ValueError(f"the harmonics of bin {signal_bin} fold onto each other, the signal or DC in {length} samples")
-
-    power = spectrum.bin_powers(samples)
-    signal = power[signal_bin]
-    largest = int(np.argmax(power[1:])) + 1
-    if signal == 0 or largest != signal_bin:
-        raise ValueError(f"the largest tone is in bin {largest}, not in the signal bin {signal_bin}")
-    offset = tone_bin(samples, signal_bin, sorted(harmonics)) - signal_bin
-    if abs(offset) > spectrum.BIN_TOLERANCE:
-        raise ValueError(f"the tone lies {offset:+.4f} of a bin from bin {signal_bin}, so the record is not coherent")
-
-    rest = power.copy()
-    rest[[0, signal_bin]] = 0
-    return {"hd2_dbc": spectrum.decibels(power[spectrum.harmonic_bin(2, signal_bin, length)] / signal),
-            "hd3_dbc": spectrum.decibels(power[spectrum.harmonic_bin(3, signal_bin, length)] / signal),
-            "sndr_th_db": -spectrum.decibels(rest.sum() / signal)}
+    """HD2, HD3 and SNDR of a coherent record, with the second and third harmonics fitted in its bin check."""
+    tone = spectrum.analyse(samples, length, signal_bin, fitted_orders=(2, 3))
+    return {"hd2_dbc": tone.hd2_dbc, "hd3_dbc": tone.hd3_dbc, "sndr_th_db": tone.sndr_db}
 
 
 def main(argv=None):
