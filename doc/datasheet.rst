@@ -159,8 +159,9 @@ the slow corner.
      - 0.023 LSB and 0.042 LSB
      - 0.1 LSB (the project's own)
    * - Slice offset sigma, 30 samples, each corner and mode
-     - 2.96 to 3.26 mV, worst at ff_cold, fast mode
-     - 4.0 mV
+     - 2.96 to 3.26 mV, worst at ff_cold, fast mode; 3.46 mV from 200 samples there
+       (``make offset-long``, commit 75e7079)
+     - 4.0 mV (design target 3.3 mV)
    * - Array gain at the latch inputs and output common mode, fast mode, sample 1
      - 3.25 and 0.84 V (tt), 2.67 and 0.67 V (ss_hot), 3.19 and 0.78 V (ss_cold), 3.42 and
        0.98 V (ff_cold)
@@ -245,5 +246,4 @@ The error and noise model, and so model SNDR and its comparison with the transis
 built. The encoder has not been through its own bench or the stock flow. Only the preamp array
 is drawn; the track-and-hold, ladder, latches, bias and clock generator are schematic. Wire
 resistance in the array is not extracted, so IR drop and electromigration are not checked, and
-the array has no LEF, antenna or density check. Low-power mode has no overdrive bench. The
-200-sample slice run (``make offset-long``) was not run.
+the array has no LEF, antenna or density check. Low-power mode has no overdrive bench.

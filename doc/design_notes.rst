@@ -233,8 +233,10 @@ The input pair was made wide and short (10 um x 0.3 um, the same 3 um2) rather t
 because a longer pair takes its channel charge from the supply every cycle (0.6 to 0.8 um cost
 3.3 uA a latch for 0.26 mV). The latch alone is about 4.3 mV against the 3.5 mV of the plan,
 and reaching 3.5 mV would take about 2.5 times its power. The slice sigma is 2.96 to 3.29 mV
-(30 samples, every corner and mode, ``signoff sim ... slice_offset``), under the 3.3 mV design
-target. Each latch now takes 26.8 uA at tt (2.15 mW for the array against 2.1 mW in the plan).
+(30 samples, every corner and mode, ``signoff sim ... slice_offset``). The long run at the worst
+corner (``make offset-long``: ff_cold, fast mode, 200 samples, 6,047 s of CPU, on commit 75e7079)
+gives 3.46 mV, so the 3.3 mV design target is missed while the 4.0 mV limit holds with 0.54 mV
+to spare; the 30 samples of CI gave 3.26 mV at that corner. Each latch now takes 26.8 uA at tt (2.15 mW for the array against 2.1 mW in the plan).
 From 1 mV the decision takes 438 ps at tt but 787 ps at ss_cold against 0.5 ns, because at
 1.08 V and 0 C both core outputs sit near 0.47 V, where neither cross-coupled pair has much
 overdrive. That budget is not met. The hold still ends after every latch has started to

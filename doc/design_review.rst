@@ -131,7 +131,8 @@ review.
        the slice sigma (3.84 mV) met its 4 mV limit by the draw.
      - major
      - Input pair and regeneration devices sized in the offset budget (see the design notes).
-       ``make offset-long`` runs 200 samples at the worst corner.
+       ``make offset-long`` runs 200 samples at the worst corner: 3.46 mV at ff_cold in fast
+       mode, over the 3.3 mV target and under the 4.0 mV limit.
      - ``offset_sigma`` (locked), ``make offset-long``
    * - R10
      - The bootstrap's pull-down cascode saw 1.61 V across drain and source at ff_cold.
