@@ -31,10 +31,11 @@ module outifa_encoder (
   // A bubble that survives the vote leaves a second top. Two tops d codes apart, ORed in
   // gray code, decode to within d - 1 of one of them, where binary can be 31 off. Counting
   // the ones would be more forgiving, but its adder tree is too deep for 4 ns at the slow corner.
+  // masked rather than behind an if, so that an unknown bit reaches the output in simulation
   always_comb begin
     gray = '0;
     for (int k = 1; k < 64; k++)
-      if (corrected[k] && !corrected[k+1]) gray |= 6'(k ^ (k >> 1));
+      gray |= {6{corrected[k] & ~corrected[k+1]}} & 6'(k ^ (k >> 1));
   end
 
   for (genvar b = 0; b < 6; b++) begin : g_binary
