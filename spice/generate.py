@@ -4,6 +4,7 @@ Run from the project root: python3 spice/generate.py FOLDER (make netlists write
 The cells themselves (outifa_preamp, outifa_latch and the rest) are written by hand.
 """
 
+import csv
 import sys
 from pathlib import Path
 
@@ -98,6 +99,7 @@ def latch_array():
 
 
 def adc():
+    loads = encoder_loads()
     taps = " ".join(f"tap{j}" for j in POSITIONS)
     outputs = " ".join(f"op{j} on{j}" for j in (0, *POSITIONS, 64))
     bits = " ".join(f"t{k}" for k in range(63))
@@ -118,14 +120,31 @@ def adc():
              "XWPB phib avss cparasitic c=30f",
              "XWBN ibn avss cparasitic c=50f $ estimate, bias to array",
              "XWBP ibp avss cparasitic c=50f",
-             "XWDC dclk avss cparasitic c=30f $ estimate, 150 um to the encoder and its clock buffer",
-             *(f"XWT{bit} t{bit} avss cparasitic c=12f" + " $ estimate, 100 um to the encoder and a flop input" * (bit == 0)
+             f"XWDC dclk avss cparasitic c={loads['clk'] + 2 * TOP_WIRE_FF:.3g}f"
+             " $ routed encoder's clock pin, and an estimated 150 um to it",
+             *(f"XWT{bit} t{bit} avss cparasitic c={loads[f'therm[{bit}]'] + TOP_WIRE_FF:.3g}f"
+               + " $ routed encoder's input pin, and an estimated 100 um to it" * (bit == 0)
                for bit in range(63))]
     for j in (0, *POSITIONS, 64):
         lines.append(f"XWP{j} op{j} avss cparasitic c=8f" + " $ estimate, 40 um from preamp to latches" * (j == 0))
         lines.append(f"XWN{j} on{j} avss cparasitic c=8f")
     lines += ["", ".ends outifa_adc", ""]
     return "\n".join(lines)
+
+
+LOADS = Path(__file__).resolve().parents[1] / "flow" / "encoder_loads.csv"
+TOP_WIRE_FF = 10.0
+
+
+def encoder_loads(path=LOADS):
+    """Input pin loads of the routed encoder, in fF: its cell pins and its own wiring."""
+    lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
+    loads = {row["pin"]: float(row["total_ff"]) for row in csv.DictReader(lines)}
+    wanted = ["clk", "rst_n", *(f"therm[{k}]" for k in range(63))]
+    missing = [pin for pin in wanted if pin not in loads]
+    if missing:
+        raise ValueError(f"{path} has no load for {missing[0]}")
+    return loads
 
 
 def netlists():
