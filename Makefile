@@ -1,7 +1,7 @@
 PYTHON = build/venv/bin/python
 RTL = rtl/outifa_encoder_cosim.sv rtl/outifa_encoder.sv
 
-.PHONY: all venv rtl layout netlists test ramp quick crossings plots clean
+.PHONY: all venv rtl layout netlists test ramp quick crossings offset-long threshold-check plots clean
 
 all: venv rtl layout
 
@@ -43,7 +43,13 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 test: all
 	$(PYTHON) -m pytest -q tests
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	# the configurations run side by side, each into its own log, which is printed once all have ended
+	mkdir -p build/logs
+	pids=""; for config in $(CONFIGS); do \
+		signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; exit $$status
 
 ramp: all
 	signoff sim signoff/outifa.toml ramp_fast --corner tt
@@ -64,6 +70,14 @@ crossings: all
 
 offset-long:
 	signoff sim signoff/outifa.toml slice_offset --corner ff_cold --at mode=1 --samples 200 -j 2 --out build/offset_long
+
+# finding R4: clocked thresholds of mismatch seeds against the model's threshold sigma, both at tt
+# (signoff sim takes no single sample, so two seeds are run)
+threshold-check: all
+	signoff sim bench/design.toml threshold_ramp --corner tt --samples 2 -j 2 --out build/threshold_check/ramp
+	signoff sim signoff/outifa.toml model_slow --corner tt --out build/threshold_check/model
+	$(PYTHON) -m model.threshold_check build/threshold_check/model/spec/model_slow/tt/parameters.json \
+		build/threshold_check/ramp/spec/threshold_ramp/tt_sample_*/codes.txt
 
 clean:
 	rm -rf build/rtl build/signoff

@@ -1,40 +1,16 @@
-* shared by ramp_fast and ramp_lp
-* tsample, nsamp, skip, vlow and vhigh come from the deck that includes this
+* ramp source and measurements, shared by ramp_fast and ramp_lp
+* vlow and vhigh come from the deck that includes this
 
-.param tclk=4n
-.param trst={4*tsample + 3n - 2n*mode}
+.include chip.inc
+
 .param tfirst={(skip - 2)*tsample + 3.6n}
 .param tlast={tfirst + (nsamp - 1)*tsample}
-.param tstop={(skip + nsamp + 2)*tsample}
-.param tcount={skip*tsample}
-.csparam tstop={tstop} tcount={tcount} supply={vdd}
-
-* full-chip runs are too long at the kit's usual tolerances, so the truncation error is relaxed here
-* KLU gives the same waveforms in less time; it must stay out of .noise decks
-.options reltol=1e-3 klu
-
-* supply, mode, reset
-vavdd avdd 0 {vdd}
-vmode mode 0 {mode*vdd}
-vrst rstsrc 0 pwl(0 0 {trst} 0 {trst + 50p} {vdd})
-rrst rstsrc rst_n 50
-
-* clock and references from 50 ohm, 50 ps edges
-* the clock starts high, so that in fast mode the operating point is found in track with the held nodes driven
-vclk clksrc 0 pulse({vdd} 0 3n 50p 50p {tclk/2 - 50p} {tclk})
-rclk clksrc clk 50
-vreft reftsrc 0 1.0
-rreft reftsrc reft 50
-vrefb refbsrc 0 0.6
-rrefb refbsrc refb 50
 
 * ramp held at the bottom until the first counted sample
 vinp inpsrc 0 pwl(0 {0.8 + vlow/2} {tfirst} {0.8 + vlow/2} {tlast} {0.8 + vhigh/2} {tstop} {0.8 + vhigh/2})
 rinp inpsrc inp 50
 vinn innsrc 0 pwl(0 {0.8 - vlow/2} {tfirst} {0.8 - vlow/2} {tlast} {0.8 - vhigh/2} {tstop} {0.8 - vhigh/2})
 rinn innsrc inn 50
-
-xdut avdd 0 inp inn reft refb clk mode rst_n code0 code1 code2 code3 code4 code5 dclk outifa_adc
 
 .control
 set num_threads=1

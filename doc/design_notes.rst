@@ -301,3 +301,50 @@ the track phase. Releasing the equaliser before the hold edge, tried against the
 the track-and-hold, made the shift worse (5.9 mV at tt), because the preamps then follow a
 track-and-hold that is still settling from the overdrive and saturate again. The output pair is
 still to be spaced apart in the layout, or the equaliser widened, so the row stands open.
+
+Model decks at the deck's own supply
+------------------------------------
+
+The model's command composes its block decks from the corner's header and the sign-off netlist.
+In the first version the decks' own ``.param vdd=1.2`` came after the header, so the T/H, array
+and slice decks of the ss_hot run ran at 1.2 V and gave 33.9 dB. signoff restates the corner's
+parameters after a deck, and the model's decks now do the same; the ss_hot run at 1.08 V gives
+33.3 dB. The slices deck sets no supply of its own and was right in both runs.
+
+Held-signal compression at ss_hot
+---------------------------------
+
+Model SNDR at ss_hot is 33.3 dB against 33.5 dB (``signoff sim signoff/outifa.toml model_slow
+--corner ss_hot``, 2026-12-21). Its largest term is the T/H's third harmonic at -38.1 dBc,
+which alone costs about 1.3 dB; quantisation and threshold errors (2.33 mV sigma) take the rest.
+A sine fit to the 21 held samples at the strobe of the CI run of commit 6f43b88 gives a gain of
+0.937 and a third-order term of -0.38 of the first at ss_hot (1.004 and -0.17 at tt, 0.994 and
+-0.12 at ss_cold), with both ends compressed alike, so the loss is differential and odd.
+Three changes were tried at ss_hot with the th bench, each leaving HD3 where it was:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - HD3 (dBc)
+     - Track bandwidth (MHz)
+     - Residue (mV)
+   * - none (CI run of commit 6f43b88)
+     - -38.1
+     - 458
+     - 4.70
+   * - PMOS switches twice as wide, with their dummies
+     - -38.2
+     - 481
+     - 4.34
+   * - NMOS switches 1.5 times as wide, with their dummies
+     - -38.2
+     - 542
+     - 4.45
+   * - bleed legs of the bias 17% wider, array output common mode 0.74 V rather than 0.68 V
+     - -38.4
+     - 463
+     - 3.52
+
+The switch's on-resistance and the array's common mode are therefore not the cause. The bleed
+change also lowered the array gain at tt and ff_cold by 7% and 9%, so it was not kept.
