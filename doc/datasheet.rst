@@ -226,6 +226,145 @@ Both plots are drawn by ``make plots`` (model/plots.py) from the records of the 
 codes of the fast-mode ramp at tt, and the DNL of mismatch sample 1 at tt, both with the
 extracted array.
 
+Error and noise model
+---------------------
+
+The model (``model/adc.py``) converts a coherent record in the terms of the converter's
+equations. The held sample is the input at the sampling instant plus 1 ps rms jitter, through
+the T/H pole, with the T/H's second and third harmonics and the kT/C noise of both hold
+capacitors. Threshold k is the ideal one scaled by the ladder's span error, plus the preamp
+offsets drawn from N(0, sigma_pre) and spread by the array's averaging response h(n), plus a
+latch offset drawn from N(0, sigma_latch) and divided by the array gain. Each latch's switching
+point moves by the measured hysteresis against its previous decision, and comparator noise is
+added at each decision. The code is the count of thresholds below the held sample.
+
+Every parameter is simulated at the corner by the command bench ``model_slow`` on the sign-off
+netlists, with the extracted array:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Bench inside ``model_slow``
+     - ss_hot
+     - ss_cold
+   * - sigma_pre, preamp crossing sigma
+     - 24 slices side by side, kit mismatch models, seed 7001, DC sweep
+     - 2.48 mV
+     - 2.50 mV
+   * - sigma_latch, at the latch input
+     - the same slices, switching point bisected in 10 clocked decisions, preamp part removed
+     - 5.55 mV
+     - 6.12 mV
+   * - h(n) and array gain
+     - array DC deck, extracted, 4 mV on one tap input of preamp 31
+     - h(0) 0.45, gain 2.88
+     - gain 3.16
+   * - span error
+     - the same deck without the offset
+     - -1.28%
+     - -1.89%
+   * - hysteresis, slice gain
+     - the slice bench without mismatch
+     - -0.08 mV, 3.08
+     - -0.08 mV
+   * - T/H pole, HD2, HD3
+     - the T/H bench on the chip's own clock stack
+     - 458 MHz, -52.4 dBc, -38.1 dBc
+     - 463 MHz, -56.0 dBc, -47.4 dBc
+   * - hold capacitance for kT/C
+     - from the T/H pole and on-resistance
+     - 4.08 pF
+     - 4.14 pF
+   * - comparator noise (estimate)
+     - ``.noise`` of one slice preamp, 1 kHz to 20 GHz, input-referred
+     - 213 uV
+     - 175 uV
+
+Comparator noise is an estimate: the latch is clocked and its own noise can't be had from a
+small-signal analysis, while the preamp's is integrated over a wider band than a decision sees.
+The end dummies take the averaging response of the middle preamp with half its sigma, and the
+T/H's third order is taken as compressive.
+
+Model SNDR is the median over 64 fixed-seed draws of mismatch, noise, jitter and sine phase,
+each a 128-sample record at 61/128 of the clock, -1 dBFS, fast mode. The threshold sigma that
+the parameters give is 2.33 mV (ss_hot) and 2.29 mV (ss_cold).
+
+.. list-table:: Model SNDR, fast mode, -1 dBFS at 61/128 of the clock (``signoff sim signoff/outifa.toml model_slow``, 2026-12-21)
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot
+     - ss_cold
+     - Limit
+   * - SNDR, median of 64 draws
+     - 33.3 dB
+     - 35.2 dB
+     - 33.5 dB (stretch 35.5 dB)
+   * - SNDR, 10th percentile of the draws
+     - 32.6 dB
+     - 34.4 dB
+     - none
+
+Model SNDR is missed at ss_hot, where the T/H's HD3 of -38.1 dBc costs about 1.3 dB; the design
+notes hold the attempts on it.
+
+The comparison with the transistors (``sndr_compare``) runs the whole converter, with the
+extracted array, on a 128-sample coherent sine at 61/128 of the clock, -1 dBFS, fast mode, tt,
+and the model on the same hold instants with parameters measured at tt and no mismatch, noise,
+jitter or random phase. The transistors give 36.6 dB and the model 36.1 dB, 0.5 dB apart
+against the 1.5 dB allowed (``signoff sim signoff/outifa.toml sndr_compare --corner tt``,
+2026-12-21). The transient costs about 48 minutes of one core.
+
+.. image:: model_spectrum_ss_hot.png
+
+The spectrum is that of the draw at the median, from the CI run's record (``make plots``).
+
+Encoder
+-------
+
+The encoder registers the 63 latch outputs on the rising edge of dclk, corrects single bubbles
+with a three-input majority vote, ORs the Gray codes of every top of the ones, and registers the
+binary code, two dclk cycles after its sample. A double bubble that survives the vote leaves two
+tops d codes apart, and the code then lies within d - 1 of one of them (21 codes at worst).
+
+A self-checking testbench in Icarus (``tb/outifa_encoder_tb.sv``) holds a behavioural reference
+of that rule. It drives every clean code up and down, every single bubble, every double bubble up
+to three bits apart and every pair within four bits of the top, 4,000 fixed-seed random pairs,
+and resets of one to three cycles in the middle of a record: 20,806 checked cycles. The reset
+test (``tb/outifa_encoder_reset_tb.sv``) starts from unknown inputs and state and counts every
+unknown output bit from the first reset edge on.
+
+The stock OpenROAD flow places and routes the encoder on IHP SG13G2 in a 151.4 um x 151.4 um
+block (614 cells, 69 registers), timed at 250 MHz at the slow (1.08 V, 125 C) and fast (1.32 V,
+-40 C) corners with a 5% derate and the extracted capacitance scaled by 1.12 and 0.88. The
+thermometer inputs arrive up to 3.2 ns after dclk (half a period at a 55% duty cycle, the
+strobe's buffer chain and 0.8 ns of latch decision). The routed block's input loads (4 to
+8 fF a bit, 16 fF on clk) are in ``flow/encoder_loads.csv`` and, with an estimate of the wire to
+the block, in every full-chip deck.
+
+.. list-table:: Encoder (``signoff sim signoff/outifa.toml encoder_bench`` and ``encoder_flow``, 2026-12-21)
+   :header-rows: 1
+
+   * - Figure
+     - Result
+     - Limit
+   * - Mismatches against the reference
+     - 0
+     - 0
+   * - Unknown output bits after reset
+     - 0
+     - 0
+   * - Worst setup slack, slow and fast corners
+     - 0.66 ns (slow)
+     - at least 0
+   * - Worst hold slack, slow and fast corners
+     - 0.18 ns (fast)
+     - at least 0
+   * - Detailed-route violations
+     - 0
+     - 0
+
 Layout
 ------
 
@@ -242,8 +381,11 @@ wire loads.
 Not run
 -------
 
-The error and noise model, and so model SNDR and its comparison with the transistors, are not
-built. The encoder has not been through its own bench or the stock flow. Only the preamp array
-is drawn; the track-and-hold, ladder, latches, bias and clock generator are schematic. Wire
-resistance in the array is not extracted, so IR drop and electromigration are not checked, and
-the array has no LEF, antenna or density check. Low-power mode has no overdrive bench.
+Only the preamp array is drawn; the track-and-hold, ladder, latches, bias and clock generator
+are schematic with estimated wire loads, and the encoder's routed block gives only its pin loads
+to the full-chip decks, which run its RTL under d_cosim. Wire resistance in the array is not
+extracted, so IR drop and electromigration are not checked, and the array has no LEF, antenna or
+density check. Low-power mode has no overdrive bench and no model. The model's comparator noise
+is an estimate from ``.noise``, and the model's threshold sigma has been set against clocked
+thresholds of the whole converter only at tt (``make threshold-check``). Full linearity from a
+long record, and SNDR of the transistors at corners other than tt, are not run.

@@ -311,6 +311,12 @@ and slice decks of the ss_hot run ran at 1.2 V and gave 33.9 dB. signoff restate
 parameters after a deck, and the model's decks now do the same; the ss_hot run at 1.08 V gives
 33.3 dB. The slices deck sets no supply of its own and was right in both runs.
 
+A 128-sample record's quantisation error depends on where the sine's samples fall between the
+thresholds, by a few tenths of a dB. With one phase for every draw, the model's SNDR moved by
+0.4 dB between two runs whose parameters differed only in the T/H pole, which shifts that phase.
+Each draw now starts the sine at a phase drawn with its seed, and the median of 64 draws moves
+by about 0.1 dB between those runs. The comparison with the transistors keeps their instants.
+
 Held-signal compression at ss_hot
 ---------------------------------
 
@@ -345,6 +351,16 @@ Three changes were tried at ss_hot with the th bench, each leaving HD3 where it 
      - -38.4
      - 463
      - 3.52
+   * - switch gate pull-down (xm7, xm12, xm10) twice as wide, for a faster turn-off
+     - -38.5
+     - 365
+     - 5.07
 
-The switch's on-resistance and the array's common mode are therefore not the cause. The bleed
-change also lowered the array gain at tt and ff_cold by 7% and 9%, so it was not kept.
+The switch's on-resistance, its turn-off edge and the array's common mode are therefore not the
+cause, and none of the changes was kept: the bleed change lowered the array gain at tt and
+ff_cold by 7% and 9%, and the faster pull-down loaded the gate and cut the bandwidth. The held
+value at the strobe includes what the preamp outputs couple back onto the hold nodes while they
+develop through the hold, and that coupling follows the preamps' limiting transfer, which would
+give an odd, compressive error like this one and the residue of the same rows. That is not yet
+shown. Model SNDR with each switch variant's HD2, HD3 and bandwidth in place of the
+baseline's, all else from the ss_hot run: 33.3 dB (wider PMOS) and 33.1 dB (wider NMOS).

@@ -1,0 +1,102 @@
+import numpy as np
+import pytest
+
+from model import decks, slices, threshold_check
+
+HEADER = """* ss_hot
+.lib /kit/cornerMOSlv.lib mos_ss
+.lib /kit/cornerMOShv.lib mos_ss
+.lib /kit/cornerRES.lib res_wcs
+.option seed=1 method=gear reltol=1e-4
+.temp 85
+.param vdd=1.08
+"""
+
+NETLIST = """.subckt outifa_latch avdd avss inp inn clk q qb
+.ends outifa_latch
+.subckt outifa_bias avdd avss mode ibn ibp
+.ends outifa_bias
+"""
+
+
+@pytest.fixture
+def corner(tmp_path, monkeypatch):
+    (tmp_path / "header.spice").write_text(HEADER)
+    (tmp_path / "cells.spice").write_text(NETLIST)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    return tmp_path
+
+
+def test_corner_parameters_come_after_the_deck_and_its_cells_are_dropped(corner):
+    body = [".param vdd=1.2 mode=1", ".subckt outifa_bias avdd avss mode ibn ibp", "x1 a b c", ".ends",
+            ".subckt helper a b", ".ends helper", "vdd avdd 0 {vdd}"]
+    deck = decks.compose("title", body).splitlines()
+    assert deck[0] == "title"
+    last_corner = len(deck) - 1 - deck[::-1].index(".param vdd=1.08")
+    assert deck.index(".param vdd=1.2 mode=1") < last_corner
+    assert "x1 a b c" not in deck
+    assert ".subckt helper a b" in deck
+    assert deck[-1] == ".end"
+
+
+def test_mismatch_header_takes_the_mismatch_sections_and_its_own_seed(corner):
+    text = decks.header(mismatch_seed=42)
+    assert ".lib /kit/cornerMOSlv.lib mos_ss_mismatch" in text
+    assert ".lib /kit/cornerMOShv.lib mos_ss_mismatch" in text
+    assert ".lib /kit/cornerRES.lib res_wcs" in text
+    assert "seed=42 " in text and "seed=1 " not in text
+    assert decks.header() == HEADER
+
+
+def test_a_header_without_sections_is_refused(corner, monkeypatch):
+    (corner / "bare.spice").write_text(".temp 27\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(corner / "bare.spice"))
+    with pytest.raises(decks.SimulationError):
+        decks.header(mismatch_seed=3)
+
+
+def test_missing_environment_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(decks.SimulationError, match="SIGNOFF_HEADER"):
+        decks.header()
+
+
+def test_includes_are_inlined_relative_to_their_file(tmp_path):
+    (tmp_path / "inner").mkdir()
+    (tmp_path / "inner" / "part.inc").write_text("r1 a b 1k\n.include more.inc\n")
+    (tmp_path / "inner" / "more.inc").write_text("c1 a 0 1p\n")
+    (tmp_path / "deck.sp").write_text("title\n.include inner/part.inc\n.end\n")
+    assert decks.flatten(tmp_path / "deck.sp") == ["title", "r1 a b 1k", "c1 a 0 1p", ".end"]
+    (tmp_path / "loop.sp").write_text(".include loop.sp\n")
+    with pytest.raises(decks.SimulationError):
+        decks.flatten(tmp_path / "loop.sp")
+
+
+def test_figures_are_read_or_refused():
+    log = "x = 1\nsndr = 2.5e1\nsndr = 3.0e1\nbad = nan-ish\n"
+    assert decks.figure(log, "sndr") == 30.0
+    with pytest.raises(decks.SimulationError):
+        decks.figure(log, "gain")
+    with pytest.raises(decks.SimulationError):
+        decks.figure(log, "bad")
+
+
+def test_slice_lines_are_read_and_a_missing_slice_fails():
+    log = "slice 0 -0.0125 3.3 -0.0121\nslice 1 -0.0130 3.2 -0.0128\n"
+    assert slices.parse(log, 2)[1] == (-0.0130, 3.2, -0.0128)
+    with pytest.raises(decks.SimulationError):
+        slices.parse(log, 3)
+    with pytest.raises(decks.SimulationError):
+        slices.parse("slice 0 -0.0125 3.3 x\n", 1)
+
+
+def test_clocked_thresholds_sit_between_the_samples_around_each_code():
+    step = 1.25e-3
+    levels = -0.11 + step * np.arange(176)
+    codes = np.searchsorted((np.arange(1, 64) - 32) * 12.5e-3, levels, side="right")
+    found = threshold_check.clocked_thresholds(codes, -0.11, step)
+    ideal = (np.arange(threshold_check.FIRST, threshold_check.LAST + 1) - 32) * 12.5e-3
+    assert np.all(np.abs(found - ideal) <= step / 2 + 1e-12)
+    with pytest.raises(ValueError):
+        threshold_check.clocked_thresholds(np.zeros(176, dtype=int), -0.11, step)

@@ -103,14 +103,17 @@ for d_cosim and the layout). `make layout` draws the preamp array into build/lay
 `make netlists` rewrites the generated ladder, array and top-level netlists from
 `spice/generate.py`, `make crossings` runs each block's bench at the corners that lie between
 the sign-off corners (bench/design.toml), `make offset-long` runs 200 mismatch samples of the
-slice at its worst corner, and `make plots` redraws the plots from the records of the last
-`make test`.
+slice at its worst corner, `make threshold-check` sets the model's threshold sigma against the
+clocked thresholds of the whole converter for two mismatch seeds at tt (about 2.5 hours of CPU),
+and `make plots` redraws the plots from the records of the last `make test`.
 
 ## Tools
 
 The project needs ngspice 45 with KLU, its XSPICE code models and ivlng (Icarus under
-d_cosim), Icarus Verilog, Magic and KLayout with the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3
-with numpy, scipy and pytest (installed by `make venv`), and the `signoff` command. `signoff`
+d_cosim), Icarus Verilog, Magic and KLayout with the IHP SG13G2 PDK under `$PDK_ROOT`,
+OpenROAD-flow-scripts under `$FLOW_HOME` with its ihp-sg13g2 platform (the encoder's stock flow,
+`flow/run.sh`), Python 3 with numpy, scipy and pytest (installed by `make venv`), and the
+`signoff` command. `signoff`
 is the project's sign-off: it runs the benches at every corner, draws the mismatch samples,
 checks the layout (DRC, LVS, extraction) and judges every figure against the limits in
 `signoff/outifa.limits.toml` and `signoff/outifa_preamp_array.limits.toml`. Only a run whose
