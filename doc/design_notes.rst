@@ -364,3 +364,15 @@ develop through the hold, and that coupling follows the preamps' limiting transf
 give an odd, compressive error like this one and the residue of the same rows. That is not yet
 shown. Model SNDR with each switch variant's HD2, HD3 and bandwidth in place of the
 baseline's, all else from the ss_hot run: 33.3 dB (wider PMOS) and 33.1 dB (wider NMOS).
+
+Model runs under the planted latch fault
+----------------------------------------
+
+The first trial of the latch fault at ss_cold stopped the model twice over. The slices' bisection
+searched 8 mV either side of each preamp crossing, and with the latch input pair at 1 um a quarter
+of the slices ended pinned to the end of the search, so sigma_latch came out clipped at 12.6 mV.
+The search now spans 20 mV in 12 decisions, and a slice pinned to an end fails the bench rather
+than passing a clipped figure. The T/H record was refused because its best-fit tone lay 0.0022 of
+a bin from bin 10 against the 0.002 allowed. That fit guards the sign-off's own T/H rows against a
+record that is not coherent; the model takes HD2 and HD3 from the bins of the same strobed record,
+whose source and strobe share the bench clock and whose strobe period is checked.

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import decks, dnl_post, records, slices, th_post
+from model import decks, dnl_post, records, slices, spectrum, th_post
 from model.adc import Parameters, BOLTZMANN, LSB
 
 BENCH = decks.ROOT / "bench"
@@ -12,7 +12,7 @@ SOURCE_RESISTANCE = 50.0
 OFFSET_PREAMP = 31
 OFFSET = 4e-3
 SLICES = 24
-SLICE_CYCLES = 10
+SLICE_CYCLES = 12
 MISMATCH_SEED = 7001
 NOISE_BAND = (1e3, 20e9)
 
@@ -27,7 +27,7 @@ def th_record(folder):
     log = decks.run(folder, "th", decks.compose(body[0], body[1:]))
     record = records.read(Path(folder) / "th.dat", ["vhd", "v(strobe)"], scale="time")
     held = th_post.strobed(record.scale, record["vhd"], record["v(strobe)"], 43.5e-9, 4e-9, 21)
-    tone = th_post.analyse(held, 21, 10)
+    tone = harmonics(held, 10)
     bandwidth = decks.figure(log, "track_bw_mhz") * 1e6
     ron = decks.figure(log, "ron_p_080")
     hold_capacitance = 1 / (2 * np.pi * bandwidth * (ron + SOURCE_RESISTANCE))
@@ -38,6 +38,20 @@ def th_record(folder):
         "th_amplitude_v": 2 * float(re.search(r"amplitude=([0-9.e+-]+)", "\n".join(body)).group(1)),
         "hold_capacitance_f": hold_capacitance,
     }
+
+
+def harmonics(held, signal_bin):
+    """HD2 and HD3 from the bins of the held record. The tone is not fitted: the source and the strobe
+    share the bench's clock, and strobed() has checked the strobe period, so the record is coherent,
+    while a fit to 21 distorted samples can wander past the spectrum's tolerance."""
+    length = len(held)
+    power = spectrum.bin_powers(np.asarray(held) - np.mean(held))
+    largest = int(np.argmax(power[1:])) + 1
+    if largest != signal_bin:
+        raise decks.SimulationError(f"the largest tone of the held record is in bin {largest}, not {signal_bin}")
+    signal = power[signal_bin]
+    return {f"hd{order}_dbc": spectrum.decibels(power[spectrum.harmonic_bin(order, signal_bin, length)] / signal)
+            for order in (2, 3)}
 
 
 def array_offset_body(offset):
@@ -95,7 +109,7 @@ def slice_mismatch(folder, mode):
     """Preamp and latch offsets of many slices drawn with the kit's mismatch, at one fixed seed."""
     body = decks.inline(slices.deck(SLICES, SLICE_CYCLES, mode), BENCH)
     deck = decks.compose("model slices with mismatch", body, mismatch_seed=MISMATCH_SEED)
-    found = np.array(slices.parse(decks.run(folder, "slices", deck), SLICES))
+    found = np.array(slices.parse(decks.run(folder, "slices", deck), SLICES, SLICE_CYCLES))
     crossing, gain, switching = found.T
     if np.any(gain <= 0):
         raise decks.SimulationError("a slice has no positive gain at its crossing")

@@ -1,7 +1,7 @@
 from model import decks
 
 THRESHOLD = -12.5e-3
-SPAN = 8e-3
+SPAN = 20e-3
 
 
 def deck(count, cycles, mode=1):
@@ -109,8 +109,9 @@ def deck(count, cycles, mode=1):
     return lines + control
 
 
-def parse(log, count):
-    """Preamp crossing, slice gain and switching point of each slice, from its echo line."""
+def parse(log, count, cycles):
+    """Preamp crossing, slice gain and switching point of each slice, from its echo line. A switching
+    point that the bisection pinned to an end of its span lies outside it and is not measured."""
     found = {}
     for line in log.splitlines():
         fields = line.split()
@@ -122,4 +123,10 @@ def parse(log, count):
     missing = [i for i in range(count) if i not in found]
     if missing:
         raise decks.SimulationError(f"no result for slice {missing[0]}")
+    edge = SPAN * (1 - 2.0**(1 - cycles))
+    for i in range(count):
+        crossing, _, switching = found[i]
+        if abs(switching - crossing) >= edge:
+            raise decks.SimulationError(f"slice {i} switches {1e3 * (switching - crossing):+.2f} mV from its crossing, "
+                                        f"at the end of the {1e3 * SPAN:g} mV search")
     return [found[i] for i in range(count)]

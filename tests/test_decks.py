@@ -84,11 +84,17 @@ def test_figures_are_read_or_refused():
 
 def test_slice_lines_are_read_and_a_missing_slice_fails():
     log = "slice 0 -0.0125 3.3 -0.0121\nslice 1 -0.0130 3.2 -0.0128\n"
-    assert slices.parse(log, 2)[1] == (-0.0130, 3.2, -0.0128)
+    assert slices.parse(log, 2, 12)[1] == (-0.0130, 3.2, -0.0128)
     with pytest.raises(decks.SimulationError):
-        slices.parse(log, 3)
+        slices.parse(log, 3, 12)
     with pytest.raises(decks.SimulationError):
-        slices.parse("slice 0 -0.0125 3.3 x\n", 1)
+        slices.parse("slice 0 -0.0125 3.3 x\n", 1, 12)
+
+
+def test_a_switching_point_pinned_to_the_end_of_the_search_is_refused():
+    pinned = -0.0125 + slices.SPAN * (1 - 2.0**-12)
+    with pytest.raises(decks.SimulationError, match="end of the"):
+        slices.parse(f"slice 0 -0.0125 3.3 {pinned}\n", 1, 12)
 
 
 def test_clocked_thresholds_sit_between_the_samples_around_each_code():
