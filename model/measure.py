@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from model import decks, dnl_post, records, slices, spectrum, th_post
-from model.adc import Parameters, BOLTZMANN, LSB
+from model.adc import Parameters, LSB
 
 BENCH = decks.ROOT / "bench"
 SOURCE_RESISTANCE = 50.0
@@ -35,9 +35,16 @@ def th_record(folder):
         "th_pole_hz": bandwidth,
         "th_hd2_dbc": tone["hd2_dbc"],
         "th_hd3_dbc": tone["hd3_dbc"],
-        "th_amplitude_v": 2 * float(re.search(r"amplitude=([0-9.e+-]+)", "\n".join(body)).group(1)),
+        "th_amplitude_v": 2 * deck_parameter(body, "amplitude"),
         "hold_capacitance_f": hold_capacitance,
     }
+
+
+def deck_parameter(body, name):
+    found = re.findall(rf"\b{name}=([0-9.e+-]+)", "\n".join(line for line in body if line.startswith(".param")))
+    if len(found) != 1:
+        raise decks.SimulationError(f"the deck sets {name} {len(found)} times, once expected")
+    return float(found[0])
 
 
 def harmonics(held, signal_bin):
@@ -54,8 +61,8 @@ def harmonics(held, signal_bin):
             for order in (2, 3)}
 
 
-def array_offset_body(offset):
-    """The array's dc deck with one preamp's tap input moved by offset, finer than the sign-off's sweep."""
+def array_body():
+    """The array's dc deck, with a finer sweep than the sign-off's."""
     body = decks.flatten(BENCH / "array_dc.sp")
     sweep = [i for i, line in enumerate(body) if line.startswith("dc vdiff")]
     if len(sweep) != 1:
@@ -80,7 +87,7 @@ def with_preamp_offset(netlist, folder, preamp, offset):
 
 
 def array_thresholds(folder, name, netlist):
-    body = array_offset_body(0)
+    body = array_body()
     deck = decks.compose(body[0], body[1:]).replace(decks.environment("SIGNOFF_NETLIST"), str(netlist))
     run_folder = Path(folder) / name
     decks.run(run_folder, name, deck)
