@@ -43,10 +43,13 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 test: all
 	$(PYTHON) -m pytest -q tests
-	# the configurations run side by side, each into its own log, which is printed once all have ended
+	# The configurations run side by side, each into its own log, which is printed once all have ended.
+	# signoff starts runs in the order of the rows, which puts the converter's 50-minute sine comparison
+	# behind some 300 short runs; with three runs a core every run starts early, so it no longer ends last.
 	mkdir -p build/logs
 	pids=""; for config in $(CONFIGS); do \
-		signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+		jobs=""; [ $$config = signoff/outifa.toml ] && jobs="-j $$(( $$(nproc) * 3 ))"; \
+		signoff run $$jobs $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; exit $$status

@@ -44,9 +44,14 @@ the plan, C1 to C3 from the second. Where a row is still open it stands in ``sig
      - Model divides the whole slice sigma, latch included, by an averaging attenuation taken as
        sum over peak.
      - major
-     - The model will draw preamp offsets through the measured averaging response and latch
-       offsets divided by the array gain.
-     - not built yet (model rows pending)
+     - The model draws preamp offsets from N(0, sigma_pre) through h(n), measured on the
+       extracted array with 4 mV on one preamp's tap input, and latch offsets from
+       N(0, sigma_latch) divided by the array gain. sigma_pre and sigma_latch come apart from 24
+       slices with the kit's mismatch: the preamp's DC crossing, and the clocked switching point
+       less that crossing, times the slice gain.
+     - ``tests/test_model.py`` (one offset returns h(n); random offsets are attenuated by the sum
+       of h over its root-sum-square); ``model_slow`` prints sigma_pre, sigma_latch and the
+       threshold sigma; ``make threshold-check`` against clocked thresholds (design notes)
    * - R5
      - A 2 us wait after reset in every full-chip run puts ``ramp_fast`` past 60 minutes.
      - blocker
