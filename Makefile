@@ -45,10 +45,11 @@ test: all
 	$(PYTHON) -m pytest -q tests
 	# The configurations run side by side, each into its own log, which is printed once all have ended.
 	# signoff starts runs in the order of the rows, which puts the converter's 50-minute sine comparison
-	# behind some 300 short runs; with three runs a core every run starts early, so it no longer ends last.
+	# behind some 300 short runs that wait for the ramps. Started all at once, the runs share the cores
+	# and the longest ones end together, about 15 GB of memory at the peak.
 	mkdir -p build/logs
 	pids=""; for config in $(CONFIGS); do \
-		jobs=""; [ $$config = signoff/outifa.toml ] && jobs="-j $$(( $$(nproc) * 3 ))"; \
+		jobs=""; [ $$config = signoff/outifa.toml ] && jobs="-j 400"; \
 		signoff run $$jobs $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \

@@ -108,7 +108,7 @@ def spiceinit():
     return "\n".join(lines) + "\n"
 
 
-def run(folder, name, deck, minutes=60):
+def run(folder, name, deck, minutes=150):
     """Runs ngspice on the deck in its own folder and returns the log, or raises on any failure."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

@@ -23,7 +23,7 @@ def falling_edges(time, clock, level):
 def transistors(folder):
     """Codes and hold instants of the whole converter on the coherent sine."""
     body = decks.flatten(decks.ROOT / "bench" / "sine_fast.sp")
-    decks.run(folder, "sine", decks.compose(body[0], body[1:]), minutes=150)
+    decks.run(folder, "sine", decks.compose(body[0], body[1:]), minutes=200)
     record = records.read(Path(folder) / "sine.dat", [ramp_post.CLOCK, *ramp_post.BITS, HOLD], scale="time")
     vdd = float(decks.environment("SIGNOFF_VDD"))
     codes = ramp_post.read_codes(record, vdd, SKIP, SAMPLES)
