@@ -239,7 +239,7 @@ point moves by the measured hysteresis against its previous decision, and compar
 added at each decision. The code is the count of thresholds below the held sample.
 
 Every parameter is simulated at the corner by the command bench ``model_slow`` on the sign-off
-netlists, with the extracted array:
+netlists, with the extracted array (figures from the CI run of commit c1a4d75):
 
 .. list-table::
    :header-rows: 1
@@ -254,8 +254,8 @@ netlists, with the extracted array:
      - 2.50 mV
    * - sigma_latch, at the latch input
      - the same slices, switching point bisected in 10 clocked decisions, preamp part removed
-     - 5.55 mV
-     - 6.12 mV
+     - 5.54 mV
+     - 6.17 mV
    * - h(n) and array gain
      - array DC deck, extracted, 4 mV on one tap input of preamp 31
      - h(0) 0.45, gain 2.88
@@ -274,7 +274,7 @@ netlists, with the extracted array:
      - 463 MHz, -56.0 dBc, -47.4 dBc
    * - hold capacitance for kT/C
      - from the T/H pole and on-resistance
-     - 4.08 pF
+     - 4.10 pF
      - 4.14 pF
    * - comparator noise (estimate)
      - ``.noise`` of one slice preamp, 1 kHz to 20 GHz, input-referred
@@ -288,9 +288,9 @@ T/H's third order is taken as compressive.
 
 Model SNDR is the median over 64 fixed-seed draws of mismatch, noise, jitter and sine phase,
 each a 128-sample record at 61/128 of the clock, -1 dBFS, fast mode. The threshold sigma that
-the parameters give is 2.33 mV (ss_hot) and 2.29 mV (ss_cold).
+the parameters give is 2.32 mV (ss_hot) and 2.30 mV (ss_cold).
 
-.. list-table:: Model SNDR, fast mode, -1 dBFS at 61/128 of the clock (``signoff sim signoff/outifa.toml model_slow``, 2026-12-21)
+.. list-table:: Model SNDR, fast mode, -1 dBFS at 61/128 of the clock (``model_slow`` in the CI run of commit c1a4d75)
    :header-rows: 1
 
    * - Figure
@@ -303,7 +303,7 @@ the parameters give is 2.33 mV (ss_hot) and 2.29 mV (ss_cold).
      - 33.5 dB (stretch 35.5 dB)
    * - SNDR, 10th percentile of the draws
      - 32.6 dB
-     - 34.4 dB
+     - 34.3 dB
      - none
 
 Model SNDR is missed at ss_hot, where the T/H's HD3 of -38.1 dBc costs about 1.3 dB; the design

@@ -376,3 +376,24 @@ than passing a clipped figure. The T/H record was refused because its best-fit t
 a bin from bin 10 against the 0.002 allowed. That fit guards the sign-off's own T/H rows against a
 record that is not coherent; the model takes HD2 and HD3 from the bins of the same strobed record,
 whose source and strobe share the bench clock and whose strobe period is checked.
+
+Model thresholds against a clocked run
+--------------------------------------
+
+``make threshold-check`` runs the whole converter, with two mismatch seeds at tt, on a slow
+ramp across the middle 17 thresholds (a tenth of an LSB a sample, 185 cycles), reads each
+threshold from the sample at which its code is first reached, and sets the sigma of those
+thresholds about their straight line against the model's threshold sigma at tt. Its first run,
+started at low priority beside the CI runs of this work, was stopped by its own 150-minute
+time-out after about 58 of the 68 or so CPU-minutes that each ramp needs, so it has given no
+result yet. The model's threshold sigma at tt is 2.38 mV, from its slice and array decks run by
+hand at tt on 2026-12-21 (sigma_pre 2.47 mV, sigma_latch 6.67 mV, array gain 3.23), so the
+comparison that finding R4 asks for is still owed.
+
+Stock flow under a parallel make
+--------------------------------
+
+In the CI run of commit c1a4d75, which builds with ``make -j 3 test``, the encoder's flow
+stopped at once with "No rule to make target 2_1_floorplan.sdc". The outer make had exported
+its flags and job server, and the flow's own make then ran its steps out of order. The flow
+script now clears MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEOVERRIDES before it starts the flow.

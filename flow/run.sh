@@ -3,6 +3,8 @@ set -euo pipefail
 
 root=$PWD
 work=${SIGNOFF_DIR:-$root/build/flow}
+# a parallel make above (make -j test) would hand its flags and job server to the flow, which then stops
+unset MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES
 flow=(make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" --no-print-directory)
 export NUM_CORES=1 TMPDIR=/tmp
 
