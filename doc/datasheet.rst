@@ -89,9 +89,12 @@ codes are valid 2 us later.
 Figures
 -------
 
-The figures of the whole converter and of static linearity come from one run: ``.ci/run`` on a
-clean clone of commit 6f43b88 (2026-12-21), whose ``signoff run signoff/outifa.toml`` ended in
-SIGNOFF OPEN with every failing row on the pending list. The preamp array is simulated from its
+The figures of the whole converter, static linearity and the model come from one run:
+``.ci/run`` on a clean clone of commit c1a4d75 (2026-12-21). Its ``signoff run
+signoff/outifa.toml`` ended in SIGNOFF FAIL because the encoder's flow stopped under CI's
+parallel make (mended in commit 7a483b3) and because the planted latch fault can't count as
+caught while model SNDR is missed at ss_hot without it; every other failing row is on the
+pending list. The preamp array is simulated from its
 extracted netlist; the other blocks are schematic with estimated wire loads. Corners: tt (1.2 V,
 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, 0 C), ff_cold (1.32 V, 0 C), with the passives'
 worst case on the slow corners and best case on the fast one. Mismatch figures use the kit's
@@ -124,7 +127,7 @@ mismatch models with signoff's fixed seeds.
      - 1.14
      - 0.89
      - 0.89
-     - 1.45
+     - 1.46
    * - AVDD power, low-power mode (mW)
      - 3.75
      - 3.24
@@ -312,9 +315,9 @@ notes hold the attempts on it.
 The comparison with the transistors (``sndr_compare``) runs the whole converter, with the
 extracted array, on a 128-sample coherent sine at 61/128 of the clock, -1 dBFS, fast mode, tt,
 and the model on the same hold instants with parameters measured at tt and no mismatch, noise,
-jitter or random phase. The transistors give 36.6 dB and the model 36.1 dB, 0.5 dB apart
-against the 1.5 dB allowed (``signoff sim signoff/outifa.toml sndr_compare --corner tt``,
-2026-12-21). The transient costs about 48 minutes of one core.
+jitter or random phase. The transistors give 36.6 dB and the model 35.9 dB, 0.7 dB apart
+against the 1.5 dB allowed (CI run of commit c1a4d75). The transient costs about 48 minutes of
+one core.
 
 .. image:: model_spectrum_ss_hot.png
 
@@ -343,7 +346,7 @@ strobe's buffer chain and 0.8 ns of latch decision). The routed block's input lo
 8 fF a bit, 16 fF on clk) are in ``flow/encoder_loads.csv`` and, with an estimate of the wire to
 the block, in every full-chip deck.
 
-.. list-table:: Encoder (``signoff sim signoff/outifa.toml encoder_bench`` and ``encoder_flow``, 2026-12-21)
+.. list-table:: Encoder (``encoder_bench`` in the CI run of commit c1a4d75; ``encoder_flow`` by ``signoff sim`` under ``make -j 3`` on commit 7a483b3)
    :header-rows: 1
 
    * - Figure

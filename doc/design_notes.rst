@@ -397,3 +397,30 @@ In the CI run of commit c1a4d75, which builds with ``make -j 3 test``, the encod
 stopped at once with "No rule to make target 2_1_floorplan.sdc". The outer make had exported
 its flags and job server, and the flow's own make then ran its steps out of order. The flow
 script now clears MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEOVERRIDES before it starts the flow.
+
+CPU of the model's benches and CI's order
+-----------------------------------------
+
+Run alone on the loaded machine of this work, ``model_slow`` took about 11 minutes of wall time
+a corner and about 16 CPU-minutes: the T/H bench 9.5 to 10.5 minutes, beside it the 24 slices
+3.5 to 4 minutes, then the slice, array (two sweeps, about a minute) and noise decks.
+``sndr_compare`` spends about 48 CPU-minutes on its 137-cycle sine (21 s a cycle) and runs the
+model's T/H, slice and array decks at tt beside it. The encoder's flow takes about 5 minutes of
+one core, and its testbench and reset test 8 s.
+
+signoff starts runs in the order of the specification's rows, so with eight runs at a time the
+eight ramps started first, then about 300 short DC and slice runs, and only then the sine
+comparison, which would have ended near 120 minutes. CI now starts every run of
+signoff/outifa.toml at once (``-j 400``), with time-outs of 150 minutes a run: the 248 slice
+runs take the cores for the first 20 minutes, the long runs start behind them, and the sine
+comparison and the fast ramps end last. The tidier fix, splitting the sine into segments that
+run side by side, is not made yet.
+
+In the clean-clone CI run of commit c1a4d75, with every run started at once, CI took 113
+minutes of wall time and about 760 core-minutes (the CPU of its process tree, sampled every
+20 s). The first 20 minutes went to the 248 slice runs, whose decks are the quickest to write, and
+the long runs started behind them: the fast ramps and the sine comparison ended about 104 minutes
+into the run, and the planted latch fault's two model runs took the last 12. Two ramps of ``make
+threshold-check`` shared the machine for part of that time. The 90 minutes that the issue allows
+are missed; splitting the sine comparison into segments that run side by side would let it start
+and end with the ramps.

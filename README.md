@@ -23,9 +23,14 @@ mode --> outifa_bias (x1 or x1/4) --> preamp tails and bleeds; mode --> array lo
 ## Results
 
 The table below is the sign-off table of one run: `.ci/run` on a clean clone of commit
-6f43b88 (2026-12-21), which ran `signoff run` on signoff/outifa.toml and
-signoff/outifa_preamp_array.toml and ended in SIGNOFF OPEN for signoff/outifa.toml and SIGNOFF PASS for the array
-after 78 minutes, about 560 core-minutes on 8 cores. The preamp array is
+c1a4d75 (2026-12-21), which ran `signoff run` on signoff/outifa.toml and
+signoff/outifa_preamp_array.toml. It ended in SIGNOFF FAIL for signoff/outifa.toml for two
+reasons: the encoder's flow stopped under the parallel make of CI (its three rows read "not
+measured"; the flow script was mended in commit 7a483b3, and the figures below the table come
+from a `signoff sim` run after it), and the planted latch fault could not count as caught while
+model SNDR is missed at ss_hot without it (now listed in `signoff/pending`). It ended in SIGNOFF
+PASS for the array, after 113 minutes and about 760
+core-minutes on 8 cores. The preamp array is
 drawn, and every bench that holds it simulates its extracted netlist; the other blocks are
 schematic with estimated wire loads, which the Status column calls "on the schematic". Corners
 are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, 0 C) and ff_cold (1.32 V, 0 C),
@@ -44,14 +49,14 @@ at the crossings of the operating ranges.
 | Largest \|DNL\|, low-power mode, 10 mismatch samples, typical | at most 0.5 | 0.18454 | LSB | tt sample 3 | met on the schematic |
 | Largest \|DNL\| within 0.3 LSB, fast mode (stretch) | at most 0.3 | 0.30408 | LSB | ss_hot sample 4 | missed on the schematic (stretch) |
 | Input-referred offset sigma of one slice before averaging, both modes (transistors) | at most 4 | 3.261 | mV | ff_cold mode=1, sigma of 30 samples | met on the schematic |
-| Model SNDR, fast mode, input at 61/128 of the clock, -1 dBFS, slow corners | at least 33.5 |  | dB |  | not measured |
-| Model SNDR of at least 35.5 dB (stretch) | at least 35.5 |  | dB |  | not measured (stretch) |
-| \|model - transistor\| SNDR, 128-sample coherent record, typical, fast mode | at most 1.5 |  | dB |  | not measured |
-| Analog-supply power, fast mode, typical (transistors) | at most 14 | 13.582 | mW | tt | met on the schematic |
-| Analog-supply power, low-power mode, typical (transistors) | at most 4 | 3.7465 | mW | tt | met on the schematic |
+| Model SNDR, fast mode, input at 61/128 of the clock, -1 dBFS, slow corners | at least 33.5 | 33.343 | dB | ss_hot | missed on the schematic |
+| Model SNDR of at least 35.5 dB (stretch) | at least 35.5 | 33.343 | dB | ss_hot | missed on the schematic (stretch) |
+| \|model - transistor\| SNDR, 128-sample coherent record, typical, fast mode | at most 1.5 | 0.71036 | dB | tt | met on the schematic |
+| Analog-supply power, fast mode, typical (transistors) | at most 14 | 13.584 | mW | tt | met on the schematic |
+| Analog-supply power, low-power mode, typical (transistors) | at most 4 | 3.7479 | mW | tt | met on the schematic |
 | Bias core current after a supply ramp from 0 V, at 0 and 85 C, every corner | at least 10 | 15.623 | uA | ss_hot temp=0 | met on the schematic |
-| Encoder self-checking bench against the model | at most 0 |  | mismatches |  | not measured |
-| Unknown output bits after reset in Icarus | at most 0 |  | bits |  | not measured |
+| Encoder self-checking bench against the model | at most 0 | 0 | mismatches | tt | met |
+| Unknown output bits after reset in Icarus | at most 0 | 0 | bits | tt | met |
 | Worst setup slack at 250 MHz, slow and fast corners, 5% derate | at least 0 |  | ns |  | not measured |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  | not measured |
 | Violations left after detailed routing | at most 0 |  | violations |  | not measured |
@@ -78,17 +83,21 @@ at the crossings of the operating ranges.
 | Largest \|DNL\| from the latch-input zero crossings of a DC sweep of the extracted preamp array with its ladder, fast mode, 10 mismatch samples | at most 0.5 | 0.15288 | LSB | tt sample 7 | met |
 | Largest \|DNL\| from the latch-input zero crossings of a DC sweep of the extracted array, fast mode, 10 mismatch samples at the slow and fast corners | at most 0.5 | 0.29983 | LSB | ss_hot sample 4 | met |
 
+The encoder's three flow rows, from `signoff sim signoff/outifa.toml encoder_flow` under
+`make -j 3` on commit 7a483b3: setup slack 0.662 ns, hold slack 0.183 ns, no route violations.
+
 At tt the analog supply takes 13.58 mW in fast mode and 3.75 mW in low-power mode, 0.42 mW and
 0.25 mW under the limits. The drawn array measures 139,230 um2 (about 1,072 um x 130 um).
 
 ![Fast-mode ramp at tt](doc/ramp_fast_tt.png) ![DNL at tt](doc/dnl_fast_tt.png)
 ![Preamp array layout](doc/outifa_preamp_array.png)
 
-Every row that is not met stands in `signoff/pending` with its best figure: the error and noise
-model with its two rows, the encoder's own bench and stock flow, two planted faults that come
-with them, the track-and-hold's residue at the strobe, HD3 at ss_hot, bandwidth at the slow
-corners and bootstrap stress, the overdrive recovery at ss_hot with the drawn array, and four
-cases found at the crossings.
+Every row that is not met stands in `signoff/pending` with its best figure: model SNDR at ss_hot
+(33.3 dB against 33.5 dB, limited by the track-and-hold's HD3 there), the track-and-hold's
+residue at the strobe, HD3 at ss_hot, bandwidth at the slow corners and bootstrap stress, the
+overdrive recovery at ss_hot with the drawn array, and four cases found at the crossings.
+
+![Model spectrum at ss_hot](doc/model_spectrum_ss_hot.png)
 
 ## Use
 
