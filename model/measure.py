@@ -128,10 +128,15 @@ def slice_mismatch(folder, mode):
     }
 
 
+def slice_body(mode):
+    """The slice bench's lines in the given mode."""
+    body = decks.flatten(BENCH / "slice_offset.sp")
+    return [f".param mode={mode}" if line.startswith(".param mode=") else line for line in body]
+
+
 def slice_nominal(folder, mode):
     """Hysteresis and gain of one slice without mismatch, from the slice bench."""
-    body = decks.flatten(BENCH / "slice_offset.sp")
-    body = [f".param mode={mode}" if line.startswith(".param mode=") else line for line in body]
+    body = slice_body(mode)
     log = decks.run(folder, "slice", decks.compose(body[0], body[1:]))
     return {
         "hysteresis_v": decks.figure(log, "hysteresis_mv") * 1e-3,
@@ -142,8 +147,7 @@ def slice_nominal(folder, mode):
 def comparator_noise(folder, mode, slice_gain):
     """Input-referred noise of one slice's preamp at its crossing, from .noise: an estimate, because the
     latch itself is clocked and its own noise can't be had from a small-signal analysis."""
-    body = decks.flatten(BENCH / "slice_offset.sp")
-    body = [f".param mode={mode}" if line.startswith(".param mode=") else line for line in body]
+    body = slice_body(mode)
     start = next(i for i, line in enumerate(body) if line.startswith(".control"))
     low, high = NOISE_BAND
     control = [

@@ -13,13 +13,6 @@ SKIP = 7
 HOLD = "v(xdut.phi)"
 
 
-def falling_edges(time, clock, level):
-    above = clock > level
-    index = np.flatnonzero(above[:-1] & ~above[1:])
-    fraction = (clock[index] - level) / (clock[index] - clock[index + 1])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
 def transistors(folder):
     """Codes and hold instants of the whole converter on the coherent sine."""
     body = decks.flatten(decks.ROOT / "bench" / "sine_fast.sp")
@@ -27,7 +20,8 @@ def transistors(folder):
     record = records.read(Path(folder) / "sine.dat", [ramp_post.CLOCK, *ramp_post.BITS, HOLD], scale="time")
     vdd = float(decks.environment("SIGNOFF_VDD"))
     codes = ramp_post.read_codes(record, vdd, SKIP, SAMPLES)
-    holds = falling_edges(record.scale, record[HOLD], vdd / 2)
+    # the hold starts as phi falls, which is where its negative rises
+    holds = ramp_post.rising_edges(record.scale, -record[HOLD], -vdd / 2)
     holds = holds[holds > SKIP * 4e-9][:SAMPLES]
     if len(holds) < SAMPLES:
         raise ValueError(f"{len(holds)} hold edges after the pipeline has filled, {SAMPLES} needed")
