@@ -44,13 +44,12 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test: all
 	$(PYTHON) -m pytest -q tests
 	# The configurations run side by side, each into its own log, which is printed once all have ended.
-	# signoff starts runs in the order of the rows, which puts the converter's 50-minute sine comparison
-	# behind some 300 short runs that wait for the ramps. Started all at once, the runs share the cores
-	# and the longest ones end together, about 15 GB of memory at the peak.
+	# signoff starts a run a core in the order of the rows, so the eight ramps start first and the
+	# sine comparison, in four parts side by side, after the short runs (design notes, CPU of the
+	# sign-off).
 	mkdir -p build/logs
 	pids=""; for config in $(CONFIGS); do \
-		jobs=""; [ $$config = signoff/outifa.toml ] && jobs="-j 400"; \
-		signoff run $$jobs $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+		signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; exit $$status

@@ -8,8 +8,10 @@
 .csparam tstop={tstop} tcount={tcount} supply={vdd}
 
 * full-chip runs are too long at the kit's usual tolerances, so the truncation error is relaxed here
-* KLU gives the same waveforms in less time; it must stay out of .noise decks
-.options reltol=1e-3 klu
+* KLU gives the same waveforms in less time; it must stay out of .noise decks. Its first, plain
+* Newton attempt at the operating point can meet a singular matrix (the sine deck with the input at
+* its peak), so the operating point starts with gmin stepping, which it needed anyway.
+.options reltol=1e-3 klu noopiter
 
 * supply, mode, reset
 vavdd avdd 0 {vdd}

@@ -1,15 +1,17 @@
 outifa_adc, fast mode, 128-sample coherent sine at 61/128 of the clock, -1 dBFS
 
 .param vdd=1.2 mode=1
-.param tsample=4n nsamp=128 skip=7
+* nsamp and phase are set for each segment when the record is run in parts side by side
+.param tsample=4n nsamp=128 skip=7 phase=0
 .param fin={61/(128*tsample)}
 .param amplitude=0.3565 $ differential peak, 1 dB under the 0.4 V full scale
 .include ../spice/outifa_adc.spice
 .include chip.inc
 
-vinp inpsrc 0 sin(0.8 {amplitude/2} {fin})
+* phase in degrees at time 0
+vinp inpsrc 0 sin(0.8 {amplitude/2} {fin} 0 0 {phase})
 rinp inpsrc inp 50
-vinn innsrc 0 sin(0.8 {-amplitude/2} {fin})
+vinn innsrc 0 sin(0.8 {-amplitude/2} {fin} 0 0 {phase})
 rinn innsrc inn 50
 
 .control

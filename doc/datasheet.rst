@@ -309,15 +309,17 @@ the parameters give is 2.32 mV (ss_hot) and 2.30 mV (ss_cold).
      - 34.3 dB
      - none
 
-Model SNDR is missed at ss_hot, where the T/H's HD3 of -38.1 dBc costs about 1.3 dB; the design
-notes hold the attempts on it.
+Model SNDR is missed at ss_hot, where the T/H's HD3 of -38.1 dBc costs about 1.3 dB. The
+distortion grows during the hold, as the overdriven preamps' input devices enter triode and
+couple their channels onto the hold nodes; the design notes hold the analysis and five attempts.
 
 The comparison with the transistors (``sndr_compare``) runs the whole converter, with the
 extracted array, on a 128-sample coherent sine at 61/128 of the clock, -1 dBFS, fast mode, tt,
 and the model on the same hold instants with parameters measured at tt and no mismatch, noise,
 jitter or random phase. The transistors give 36.6 dB and the model 35.9 dB, 0.7 dB apart
-against the 1.5 dB allowed (CI run of commit c1a4d75). The transient costs about 48 minutes of
-one core.
+against the 1.5 dB allowed (CI run of commit c1a4d75). The transient runs in four parts of 32
+samples side by side, each after its own seven-cycle start-up with the tone advanced to where the
+whole record stands; the parts give the same 128 codes as one 137-cycle run (design notes).
 
 .. image:: model_spectrum_ss_hot.png
 
@@ -390,5 +392,6 @@ to the full-chip decks, which run its RTL under d_cosim. Wire resistance in the 
 extracted, so IR drop and electromigration are not checked, and the array has no LEF, antenna or
 density check. Low-power mode has no overdrive bench and no model. The model's comparator noise
 is an estimate from ``.noise``, and the model's threshold sigma has been set against clocked
-thresholds of the whole converter only at tt (``make threshold-check``). Full linearity from a
+thresholds of the whole converter only at tt and for two seeds (``make threshold-check``: 2.26 mV
+clocked, 1.81 to 3.02 mV at 95%, against the model's 2.39 mV, 2026-12-21). Full linearity from a
 long record, and SNDR of the transistors at corners other than tt, are not run.

@@ -361,9 +361,35 @@ cause, and none of the changes was kept: the bleed change lowered the array gain
 ff_cold by 7% and 9%, and the faster pull-down loaded the gate and cut the bandwidth. The held
 value at the strobe includes what the preamp outputs couple back onto the hold nodes while they
 develop through the hold, and that coupling follows the preamps' limiting transfer, which would
-give an odd, compressive error like this one and the residue of the same rows. That is not yet
-shown. Model SNDR with each switch variant's HD2, HD3 and bandwidth in place of the
-baseline's, all else from the ss_hot run: 33.3 dB (wider PMOS) and 33.1 dB (wider NMOS).
+give an odd, compressive error like this one and the residue of the same rows. Model SNDR with
+each switch variant's HD2, HD3 and bandwidth in place of the baseline's, all else from the ss_hot
+run: 33.3 dB (wider PMOS) and 33.1 dB (wider NMOS).
+
+The cause was then found in the held record itself. Read at fixed times before each strobe in the
+th records of the CI run of commit c1a4d75, HD3 at ss_hot is -42.8 dBc 1.2 ns before the strobe,
+-38.7 dBc 0.4 ns before it and -38.1 dBc at it (tt: -61.2, -49.7 and -45.1 dBc; ss_cold: -57.7,
+-52.1 and -47.4 dBc), so the distortion grows during the hold, after the switch has opened. Over
+those 1.2 ns the held difference at ss_hot falls toward zero by 4.3% at 343 mV, 3.9% at 290 mV,
+3.3% at 220 mV and 2.8% at 120 mV. A th run at ss_hot that also saved preamps 1, 31 and 63
+(``signoff sim signoff/outifa.toml th --corner ss_hot`` with KLU and extra saves, 2026-12-21)
+shows why: with the held difference at +329 mV, vhp falls from 0.992 V to 0.957 V and vhn from
+0.645 V to 0.628 V between the end of the equaliser and the strobe. In preamp 1, whose input is
+far above its tap, the input device's drain (on1) falls from 0.567 V to 0.431 V and its source
+(taila) from 0.469 V to 0.377 V, leaving 54 mV across a device with about 0.58 V of gate drive:
+it is in triode. The overdriven preamps' input devices, about half of the array at full scale,
+then couple the falling potential of their channels onto the hold node: by estimate about 125 fF
+of channel each (16 um by 0.5 um), of the order of 1 pF for those on one node against 3.3 pF on
+the node, which is the size needed for the 35 mV. The more preamps are overdriven the
+more the held value falls, so the error is odd and compressive, and it is largest at ss_hot,
+where the preamp outputs sit lowest (0.67 V common mode). The decisions see it, because the
+preamps near their thresholds read the same hold nodes.
+
+A fifth attempt aimed at that cause: swing clamps twice as strong (xcp and xcn at 2 um rather than
+4 um) keep the low output higher. On the schematic array at ss_hot (th bench with KLU), HD3 went
+from -37.2 to -38.2 dBc and the residue from 3.90 to 3.11 mV, so a clamp alone does not reach the
+-45 dBc of the track-and-hold row or the 33.5 dB of model SNDR. What would: input devices that
+stay saturated when overdriven, by a cascode on the input pairs or a higher output common mode at
+ss_hot; either changes the drawn array and its bias, and is left for the array's next revision.
 
 Model runs under the planted latch fault
 ----------------------------------------
@@ -385,10 +411,27 @@ ramp across the middle 17 thresholds (a tenth of an LSB a sample, 185 cycles), r
 threshold from the sample at which its code is first reached, and sets the sigma of those
 thresholds about their straight line against the model's threshold sigma at tt. Its first run,
 started at low priority beside the CI runs of this work, was stopped by its own 150-minute
-time-out after about 58 of the 68 or so CPU-minutes that each ramp needs, so it has given no
-result yet. The model's threshold sigma at tt is 2.38 mV, from its slice and array decks run by
-hand at tt on 2026-12-21 (sigma_pre 2.47 mV, sigma_latch 6.67 mV, array gain 3.23), so the
-comparison that finding R4 asks for is still owed.
+time-out. The second, on 2026-12-21 at normal priority beside other trials (the two ramps took
+about 80 minutes of wall time), gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - clocked threshold sigma, 2 seeds by 17 thresholds, 30 degrees of freedom
+     - 2.26 mV (95% interval 1.81 to 3.02 mV)
+   * - model threshold sigma at tt (``model_slow`` at tt in the same make call)
+     - 2.39 mV
+   * - LSB from the clocked thresholds' slope
+     - 12.09 mV
+   * - decreasing steps in either ramp
+     - 0
+
+The model's figure lies inside the interval of the clocked one, 6% above it, so the way the model
+builds a threshold (preamp offsets through h(n), latch offsets through the array gain, finding R4)
+agrees with the converter that it stands for, within what two seeds can tell. The ramps ran with
+the ramp benches' settings (reltol 1e-3, trtol 7, gear); the model's blocks at theirs.
 
 Stock flow under a parallel make
 --------------------------------
@@ -397,6 +440,48 @@ In the CI run of commit c1a4d75, which builds with ``make -j 3 test``, the encod
 stopped at once with "No rule to make target 2_1_floorplan.sdc". The outer make had exported
 its flags and job server, and the flow's own make then ran its steps out of order. The flow
 script now clears MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEOVERRIDES before it starts the flow.
+
+Tolerances against a reference run
+----------------------------------
+
+The full-chip and track-and-hold benches run at relaxed tolerances (reltol 1e-3 with trtol 7 in
+the full-chip decks, reltol 1e-3 with trtol 20 in the th bench, gear throughout). A reference run
+at reltol 1e-4, with trtol left at 1 in the full chip (ngspice's own choice with XSPICE present)
+and at its default of 7 in the th bench, was made at tt on 2026-12-21 (copies of the project with
+only those lines changed, ``signoff sim``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Relaxed
+     - Reference
+     - CPU, relaxed and reference
+   * - ``ramp_short`` at tt, codes of 20 samples
+     - equal to the reference in 20 of 20; 13.543 mW
+     - 13.545 mW
+     - 631 s and 2,550 s
+   * - th at tt, HD3 and residue
+     - -45.13 dBc, 3.47 mV
+     - -46.24 dBc, 3.39 mV
+     - 654 s and 1,638 s
+   * - th at ss_hot, HD3 and residue
+     - -38.12 dBc, 4.70 mV (CI run of commit c1a4d75)
+     - -38.48 dBc, 4.60 mV
+     - about 12 minutes and 1,676 s
+
+So the ramps' codes are those of the reference, which answers the question left open when
+trtol 7 came in for the full chip. The th bench's HD3 is pessimistic by 1.1 dB at tt and by 0.4 dB
+at ss_hot; two single-lever runs at tt show that trtol causes it: trtol 7 at reltol 1e-3 gave
+-46.06 dBc (857 s with KLU) and reltol 1e-4 at trtol 20 gave -46.28 dBc (1,354 s with KLU).
+The th bench keeps trtol 20, because the corner that sets the model's missed row, ss_hot, moves by
+only 0.4 dB, and that row would still be missed (-38.5 dBc against the -45 dBc of the T/H row).
+
+Trapezoidal integration was tried as a way to cut CI's CPU: it took 27% fewer iterations than
+gear in a 12-cycle full-chip run at tt. It ran without error at every corner in ``ramp_short``
+and in a 6-sample low-power ramp, with the same low-power codes as gear, but changed one fast
+code in 20 at tt and at ss_cold, where the reference agrees with gear, and it moved the th
+bench's HD3 at tt from -45.1 to -43.6 dBc, away from the reference. It is not used.
 
 CPU of the model's benches and CI's order
 -----------------------------------------
@@ -410,17 +495,48 @@ one core, and its testbench and reset test 8 s.
 
 signoff starts runs in the order of the specification's rows, so with eight runs at a time the
 eight ramps started first, then about 300 short DC and slice runs, and only then the sine
-comparison, which would have ended near 120 minutes. CI now starts every run of
-signoff/outifa.toml at once (``-j 400``), with time-outs of 150 minutes a run: the 248 slice
-runs take the cores for the first 20 minutes, the long runs start behind them, and the sine
-comparison and the fast ramps end last. The tidier fix, splitting the sine into segments that
-run side by side, is not made yet.
+comparison, which would have ended near 120 minutes. For the CI run of commit c1a4d75 every run of
+signoff/outifa.toml was started at once (``-j 400``), with time-outs of 150 minutes a run.
 
-In the clean-clone CI run of commit c1a4d75, with every run started at once, CI took 113
-minutes of wall time and about 760 core-minutes (the CPU of its process tree, sampled every
-20 s). The first 20 minutes went to the 248 slice runs, whose decks are the quickest to write, and
-the long runs started behind them: the fast ramps and the sine comparison ended about 104 minutes
-into the run, and the planted latch fault's two model runs took the last 12. Two ramps of ``make
-threshold-check`` shared the machine for part of that time. The 90 minutes that the issue allows
-are missed; splitting the sine comparison into segments that run side by side would let it start
-and end with the ramps.
+In that clean-clone CI run, CI took 113 minutes of wall time and about 760 core-minutes (the CPU
+of its process tree, sampled every 20 s). All eight cores were busy for the first 84 minutes; the
+248 slice runs, whose decks are the quickest to write, took most of the first 20, and the long
+runs shared the cores with them. From 84 minutes only the four fast ramps and the sine comparison
+were left, on five cores, until about 104 minutes, and the planted latch fault's two model runs
+took the last 9 on two to three cores. Two ramps of ``make threshold-check`` shared the machine
+for part of that time. The same commit landed with CI passing in 107 minutes.
+
+Measured alone at tt on 2026-12-21 (``signoff sim`` with one run at a time, user CPU including
+start-up): a slice run takes 20 s in fast mode and 25 s in low-power mode, so the 248 slice runs
+take about 93 core-minutes; a DC run of the array 42 s (41 runs in ``dc_fast``, 11 in ``dc_lp``);
+``overdrive`` 290 s, ``clkgen`` 125 s, ``mode_change`` 103 s, the six ``bias_startup`` runs of a
+corner 43 s; ``ramp_short`` 631 s for 29 cycles (21.8 s a cycle); the th bench 654 s; the drawn
+array's own configuration, DRC, LVS, extraction and its 40 DC runs with its planted fault, 13
+core-minutes (285 s of wall time). A 12-cycle full-chip run spends 88% of its analysis time in
+loading the matrix, that is in evaluating some 2,300 PSP devices, at 3.9 iterations a time point
+with a quarter of the time points rejected.
+
+Three changes for this CI, none of which moves a figure beyond what is noted:
+
+* The DC decks leave the latch array out: at DC its inputs are gates, and ``dc_fast`` at tt with
+  two mismatch samples gave the same figures to the last digit in 78 s against 127 s.
+* The th bench, and with it the model's T/H deck, runs with KLU, 20% faster (526 s against 654 s
+  at tt with the same figures to five digits; at ss_hot HD3 -38.42 against -38.12 dBc, at
+  ff_cold -64.7 against -63.5 dBc and a residue of 0.29 against 0.43 mV). KLU's first plain
+  Newton attempt at the operating point met a singular matrix at tt, which the model's deck runner
+  refuses, so the th and full-chip decks start the operating point with gmin stepping
+  (``noopiter``), which every run needed anyway after that attempt: the same 8,365 iterations and
+  power in a 12-cycle full-chip run.
+* The sine comparison runs its 128 samples in four parts of 32 side by side, each after its own
+  7-cycle start-up with the tone advanced by 90 degrees a part. On the loaded machine its codes
+  were those of the single run of the CI run of commit c1a4d75 in all 128 samples (36.62 dB), and
+  the hold instants moved by up to 2.6 ps, which moved the model's SNDR on them from 35.91 to
+  35.77 dB. The four parts cost 164 cycles against 137, but none runs longer than a ramp, so
+  signoff starts one run a core again, in the rows' order: the eight ramps first, on a core each.
+
+The 90 minutes that the issue allows stay out of reach on eight cores. The sum of the sign-off's
+runs is about 700 core-minutes after these changes, 88 minutes on eight cores with no idle core at
+all, and the fault runs come after the specification's runs. The levers left relax the
+integration: trapezoidal integration changed codes against the reference run (above), and a charge
+tolerance ten times the default (chgtol 1e-13), which halved the accepted time points of a 12-cycle
+full-chip run at tt, stopped the th bench at tt with a time step too small. Neither is used.

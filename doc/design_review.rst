@@ -51,7 +51,9 @@ the plan, C1 to C3 from the second. Where a row is still open it stands in ``sig
        less that crossing, times the slice gain.
      - ``tests/test_model.py`` (one offset returns h(n); random offsets are attenuated by the sum
        of h over its root-sum-square); ``model_slow`` prints sigma_pre, sigma_latch and the
-       threshold sigma; ``make threshold-check`` against clocked thresholds (design notes)
+       threshold sigma; ``make threshold-check`` gave a clocked threshold sigma of 2.26 mV (95%
+       interval 1.81 to 3.02 mV, two seeds) against the model's 2.39 mV at tt (2026-12-21,
+       design notes)
    * - R5
      - A 2 us wait after reset in every full-chip run puts ``ramp_fast`` past 60 minutes.
      - blocker

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model import decks, slices, threshold_check
+from model import decks, slices, sndr_compare, threshold_check
 
 HEADER = """* ss_hot
 .lib /kit/cornerMOSlv.lib mos_ss
@@ -106,3 +106,13 @@ def test_clocked_thresholds_sit_between_the_samples_around_each_code():
     assert np.all(np.abs(found - ideal) <= step / 2 + 1e-12)
     with pytest.raises(ValueError):
         threshold_check.clocked_thresholds(np.zeros(176, dtype=int), -0.11, step)
+
+
+def test_a_sine_segment_starts_where_the_whole_record_stands_at_its_first_sample():
+    whole = sndr_compare.segment_body(0, sndr_compare.SAMPLES)
+    part = sndr_compare.segment_body(32, 32)
+    line = next(line for line in part if line.startswith(".param") and "nsamp=" in line)
+    assert "nsamp=32" in line.split() and "phase=90" in line.split()
+    assert [a for a, b in zip(whole, part) if a != b] == [next(l for l in whole if "nsamp=" in l)]
+    # 61 cycles in 128 samples: 32 samples later the tone stands a quarter cycle further on
+    assert (360 * sndr_compare.SIGNAL_BIN * 32 / sndr_compare.SAMPLES) % 360 == 90
