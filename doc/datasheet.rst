@@ -90,11 +90,10 @@ Figures
 -------
 
 The figures of the whole converter, static linearity and the model come from one run:
-``.ci/run`` on a clean clone of commit c1a4d75 (2026-12-21). Its ``signoff run
-signoff/outifa.toml`` ended in SIGNOFF FAIL because the encoder's flow stopped under CI's
-parallel make (mended in commit 7a483b3) and because the planted latch fault can't count as
-caught while model SNDR is missed at ss_hot without it; every other failing row is on the
-pending list. The preamp array is simulated from its
+``.ci/run`` on a clean clone of commit 52d1dbe (2026-12-21). Its ``signoff run
+signoff/outifa.toml`` ended in SIGNOFF OPEN: every failing item is on the pending list, among
+them the planted latch fault, which can't count as caught while model SNDR is missed at ss_hot
+without it. The preamp array is simulated from its
 extracted netlist; the other blocks are schematic with estimated wire loads. Corners: tt (1.2 V,
 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, 0 C), ff_cold (1.32 V, 0 C), with the passives'
 worst case on the slow corners and best case on the fast one. Mismatch figures use the kit's
@@ -172,20 +171,20 @@ the slow corner.
 
 The output common mode at ss_hot lies under the 0.75 V of the plan, which costs gain there.
 
-.. list-table:: Blocks, fast mode (``signoff sim signoff/outifa.toml BENCH --corner C`` on 2026-12-21, extracted array)
+.. list-table:: Blocks, fast mode, extracted array (the T/H residue, HD3 and bandwidth from the CI run of commit 52d1dbe, the others from ``signoff sim signoff/outifa.toml BENCH --corner C`` on 2026-12-21)
    :header-rows: 1
 
    * - Figure
      - Result
      - Budget
    * - T/H held difference off a straight line at the strobe, -0.4 to +0.4 V
-     - 3.47 mV (tt), 4.70 mV (ss_hot), 2.34 mV (ss_cold), 0.43 mV (ff_cold)
+     - 3.47 mV (tt), 4.62 mV (ss_hot), 2.34 mV (ss_cold), 0.29 mV (ff_cold)
      - 1 mV, missed
    * - T/H HD3 at 119 MHz, -1 dBFS, read at the strobe
-     - -45.1 dBc (tt), -38.1 dBc (ss_hot), -47.4 dBc (ss_cold), -63.5 dBc (ff_cold)
+     - -45.1 dBc (tt), -38.4 dBc (ss_hot), -47.4 dBc (ss_cold), -64.7 dBc (ff_cold)
      - -45 dBc, missed at ss_hot
    * - T/H track bandwidth, 50 ohm source and array load
-     - 562 MHz (tt), 458 MHz (ss_hot), 463 MHz (ss_cold), 643 MHz (ff_cold)
+     - 562 MHz (tt), 456 MHz (ss_hot), 463 MHz (ss_cold), 643 MHz (ff_cold)
      - 700 MHz at the slow corners, missed
    * - Phase crossing of phi and phib
      - 4.9 to 6.5 ps
@@ -242,7 +241,7 @@ point moves by the measured hysteresis against its previous decision, and compar
 added at each decision. The code is the count of thresholds below the held sample.
 
 Every parameter is simulated at the corner by the command bench ``model_slow`` on the sign-off
-netlists, with the extracted array (figures from the CI run of commit c1a4d75):
+netlists, with the extracted array (figures from the CI run of commit 52d1dbe):
 
 .. list-table::
    :header-rows: 1
@@ -273,11 +272,11 @@ netlists, with the extracted array (figures from the CI run of commit c1a4d75):
      - -0.08 mV
    * - T/H pole, HD2, HD3
      - the T/H bench on the chip's own clock stack
-     - 458 MHz, -52.4 dBc, -38.1 dBc
+     - 456 MHz, -51.1 dBc, -38.4 dBc
      - 463 MHz, -56.0 dBc, -47.4 dBc
    * - hold capacitance for kT/C
      - from the T/H pole and on-resistance
-     - 4.10 pF
+     - 4.13 pF
      - 4.14 pF
    * - comparator noise (estimate)
      - ``.noise`` of one slice preamp, 1 kHz to 20 GHz, input-referred
@@ -293,7 +292,7 @@ Model SNDR is the median over 64 fixed-seed draws of mismatch, noise, jitter and
 each a 128-sample record at 61/128 of the clock, -1 dBFS, fast mode. The threshold sigma that
 the parameters give is 2.32 mV (ss_hot) and 2.30 mV (ss_cold).
 
-.. list-table:: Model SNDR, fast mode, -1 dBFS at 61/128 of the clock (``model_slow`` in the CI run of commit c1a4d75)
+.. list-table:: Model SNDR, fast mode, -1 dBFS at 61/128 of the clock (``model_slow`` in the CI run of commit 52d1dbe)
    :header-rows: 1
 
    * - Figure
@@ -309,15 +308,15 @@ the parameters give is 2.32 mV (ss_hot) and 2.30 mV (ss_cold).
      - 34.3 dB
      - none
 
-Model SNDR is missed at ss_hot, where the T/H's HD3 of -38.1 dBc costs about 1.3 dB. The
+Model SNDR is missed at ss_hot, where the T/H's HD3 of -38.4 dBc costs about 1.3 dB. The
 distortion grows during the hold, as the overdriven preamps' input devices enter triode and
 couple their channels onto the hold nodes; the design notes hold the analysis and five attempts.
 
 The comparison with the transistors (``sndr_compare``) runs the whole converter, with the
 extracted array, on a 128-sample coherent sine at 61/128 of the clock, -1 dBFS, fast mode, tt,
 and the model on the same hold instants with parameters measured at tt and no mismatch, noise,
-jitter or random phase. The transistors give 36.6 dB and the model 35.9 dB, 0.7 dB apart
-against the 1.5 dB allowed (CI run of commit c1a4d75). The transient runs in four parts of 32
+jitter or random phase. The transistors give 36.6 dB and the model 35.8 dB, 0.85 dB apart
+against the 1.5 dB allowed (CI run of commit 52d1dbe). The transient runs in four parts of 32
 samples side by side, each after its own seven-cycle start-up with the tone advanced to where the
 whole record stands; the parts give the same 128 codes as one 137-cycle run (design notes).
 
@@ -348,7 +347,7 @@ strobe's buffer chain and 0.8 ns of latch decision). The routed block's input lo
 8 fF a bit, 16 fF on clk) are in ``flow/encoder_loads.csv`` and, with an estimate of the wire to
 the block, in every full-chip deck.
 
-.. list-table:: Encoder (``encoder_bench`` in the CI run of commit c1a4d75; ``encoder_flow`` by ``signoff sim`` under ``make -j 3`` on commit 7a483b3)
+.. list-table:: Encoder (``encoder_bench`` and ``encoder_flow`` in the CI run of commit 52d1dbe)
    :header-rows: 1
 
    * - Figure

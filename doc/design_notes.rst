@@ -483,14 +483,14 @@ and in a 6-sample low-power ramp, with the same low-power codes as gear, but cha
 code in 20 at tt and at ss_cold, where the reference agrees with gear, and it moved the th
 bench's HD3 at tt from -45.1 to -43.6 dBc, away from the reference. It is not used.
 
-CPU of the model's benches and CI's order
------------------------------------------
+CPU of the sign-off
+-------------------
 
 Run alone on the loaded machine of this work, ``model_slow`` took about 11 minutes of wall time
 a corner and about 16 CPU-minutes: the T/H bench 9.5 to 10.5 minutes, beside it the 24 slices
 3.5 to 4 minutes, then the slice, array (two sweeps, about a minute) and noise decks.
-``sndr_compare`` spends about 48 CPU-minutes on its 137-cycle sine (21 s a cycle) and runs the
-model's T/H, slice and array decks at tt beside it. The encoder's flow takes about 5 minutes of
+``sndr_compare`` spent about 48 CPU-minutes on its 137-cycle sine (21 s a cycle) as one run, and
+runs the model's T/H, slice and array decks at tt beside it. The encoder's flow takes about 5 minutes of
 one core, and its testbench and reset test 8 s.
 
 signoff starts runs in the order of the specification's rows, so with eight runs at a time the
@@ -533,10 +533,22 @@ Three changes for this CI, none of which moves a figure beyond what is noted:
   the hold instants moved by up to 2.6 ps, which moved the model's SNDR on them from 35.91 to
   35.77 dB. The four parts cost 164 cycles against 137, but none runs longer than a ramp, so
   signoff starts one run a core again, in the rows' order: the eight ramps first, on a core each.
+  With the operating points from gmin stepping, ``signoff sim`` of ``sndr_compare`` at tt gave
+  36.62 dB and 35.77 dB, 0.85 dB apart, in 20.5 minutes of wall time and 77 CPU-minutes on the
+  loaded machine.
 
-The 90 minutes that the issue allows stay out of reach on eight cores. The sum of the sign-off's
-runs is about 700 core-minutes after these changes, 88 minutes on eight cores with no idle core at
-all, and the fault runs come after the specification's runs. The levers left relax the
+The clean-clone CI run of commit 52d1dbe, with these changes, took 91 minutes of wall time and
+about 670 core-minutes (sampled as before), and ended in SIGNOFF OPEN for the converter and SIGNOFF
+PASS for the array. All eight cores were busy from the fourth minute to the eightieth. The array's
+configuration ended after 12 minutes, the low-power ramps after 37 to 41 and the fast ramps after
+50 to 58, the DC and slice runs filling the freed cores; the model, the sine comparison's four
+parts, the overdrive, th, clock generator and mode runs followed, and the specification's runs
+ended after about 84 minutes (the sine comparison last, at 84). The planted faults took the last
+7 minutes (417 s), the latch fault's two model runs on two to three cores.
+
+So the 90 minutes that the issue allows are missed by about one minute on eight cores. The
+sign-off's runs need about 670 core-minutes, 84 minutes on eight cores with no idle core at all,
+and the fault runs can only start after the specification's runs. The levers left relax the
 integration: trapezoidal integration changed codes against the reference run (above), and a charge
 tolerance ten times the default (chgtol 1e-13), which halved the accepted time points of a 12-cycle
 full-chip run at tt, stopped the th bench at tt with a time step too small. Neither is used.

@@ -23,14 +23,13 @@ mode --> outifa_bias (x1 or x1/4) --> preamp tails and bleeds; mode --> array lo
 ## Results
 
 The table below is the sign-off table of one run: `.ci/run` on a clean clone of commit
-c1a4d75 (2026-12-21), which ran `signoff run` on signoff/outifa.toml and
-signoff/outifa_preamp_array.toml. It ended in SIGNOFF FAIL for signoff/outifa.toml for two
-reasons: the encoder's flow stopped under the parallel make of CI (its three rows read "not
-measured"; the flow script was mended in commit 7a483b3, and the figures below the table come
-from a `signoff sim` run after it), and the planted latch fault could not count as caught while
-model SNDR is missed at ss_hot without it (now listed in `signoff/pending`). It ended in SIGNOFF
-PASS for the array, after 113 minutes and about 760
-core-minutes on 8 cores. The preamp array is
+52d1dbe (2026-12-21), which ran `signoff run` on signoff/outifa.toml and
+signoff/outifa_preamp_array.toml. It ended in SIGNOFF OPEN for signoff/outifa.toml, every item
+that failed being listed in `signoff/pending` (the model SNDR row at ss_hot, five rows of the
+project's own, and the planted latch fault, which can catch nothing while that row is missed),
+and in SIGNOFF PASS for the array, after 91 minutes and about 670
+core-minutes on 8 cores. The table is written by `python -m model.results_table` from that run's
+sign-off tables. The preamp array is
 drawn, and every bench that holds it simulates its extracted netlist; the other blocks are
 schematic with estimated wire loads, which the Status column calls "on the schematic". Corners
 are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, 0 C) and ff_cold (1.32 V, 0 C),
@@ -49,29 +48,29 @@ at the crossings of the operating ranges.
 | Largest \|DNL\|, low-power mode, 10 mismatch samples, typical | at most 0.5 | 0.18454 | LSB | tt sample 3 | met on the schematic |
 | Largest \|DNL\| within 0.3 LSB, fast mode (stretch) | at most 0.3 | 0.30408 | LSB | ss_hot sample 4 | missed on the schematic (stretch) |
 | Input-referred offset sigma of one slice before averaging, both modes (transistors) | at most 4 | 3.261 | mV | ff_cold mode=1, sigma of 30 samples | met on the schematic |
-| Model SNDR, fast mode, input at 61/128 of the clock, -1 dBFS, slow corners | at least 33.5 | 33.343 | dB | ss_hot | missed on the schematic |
-| Model SNDR of at least 35.5 dB (stretch) | at least 35.5 | 33.343 | dB | ss_hot | missed on the schematic (stretch) |
-| \|model - transistor\| SNDR, 128-sample coherent record, typical, fast mode | at most 1.5 | 0.71036 | dB | tt | met on the schematic |
+| Model SNDR, fast mode, input at 61/128 of the clock, -1 dBFS, slow corners | at least 33.5 | 33.33 | dB | ss_hot | missed on the schematic |
+| Model SNDR of at least 35.5 dB (stretch) | at least 35.5 | 33.33 | dB | ss_hot | missed on the schematic (stretch) |
+| \|model - transistor\| SNDR, 128-sample coherent record, typical, fast mode | at most 1.5 | 0.85123 | dB | tt | met on the schematic |
 | Analog-supply power, fast mode, typical (transistors) | at most 14 | 13.584 | mW | tt | met on the schematic |
 | Analog-supply power, low-power mode, typical (transistors) | at most 4 | 3.7479 | mW | tt | met on the schematic |
 | Bias core current after a supply ramp from 0 V, at 0 and 85 C, every corner | at least 10 | 15.623 | uA | ss_hot temp=0 | met on the schematic |
 | Encoder self-checking bench against the model | at most 0 | 0 | mismatches | tt | met |
 | Unknown output bits after reset in Icarus | at most 0 | 0 | bits | tt | met |
-| Worst setup slack at 250 MHz, slow and fast corners, 5% derate | at least 0 |  | ns |  | not measured |
-| Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  | not measured |
-| Violations left after detailed routing | at most 0 |  | violations |  | not measured |
+| Worst setup slack at 250 MHz, slow and fast corners, 5% derate | at least 0 | 0.6622 | ns | tt | met |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.1826 | ns | tt | met |
+| Violations left after detailed routing | at most 0 | 0 | violations | tt | met |
 | Largest \|DNL\| of the two steps at each end, fast mode, no mismatch (schematic) | at most 0.1 | 0.022623 | LSB | tt | met on the schematic |
 | Largest \|DNL\| of the two steps at each end, low-power mode, no mismatch (schematic) | at most 0.1 | 0.041959 | LSB | tt | met on the schematic |
 | Core current 2 us after AVDD reaches 1.08 V, against its final value | at least -2, at most 2 | -0.00076627 | % | ss_hot temp=85 | met on the schematic |
 | Input-referred shift of a preamp zero crossing after a full-scale overdrive in the sample before, fast mode | at least -1.25, at most 1.25 | 7.5476 | mV | ss_hot | missed on the schematic |
 | Half the distance between the slice switching points reached from below and from above, input-referred, both modes (transistors) | at least -0.3, at most 0.3 | -0.078125 | mV | tt mode=1 | met on the schematic |
-| Track-and-hold HD3 at 119 MHz, -1 dBFS, read at the strobe on the chip's own clock generator and loads (schematic) | at most -45 | -38.124 | dBc | ss_hot | missed on the schematic |
-| Held difference at the strobe, -0.4 to +0.4 V, less its straight line, on the chip's own clock generator and loads (schematic) | at most 1 | 4.6977 | mV | ss_hot | missed on the schematic |
-| Time between the phi and phib crossings at the hold and track edges, in the track-and-hold bench (schematic) | at most 10 | 6.46 | ps | ss_hot | met on the schematic |
-| Strobe to the start of tracking, so the hold ends after the latches regenerate (schematic) | at least 150 | 181.77 | ps | ff_cold | met on the schematic |
+| Track-and-hold HD3 at 119 MHz, -1 dBFS, read at the strobe on the chip's own clock generator and loads (schematic) | at most -45 | -38.416 | dBc | ss_hot | missed on the schematic |
+| Held difference at the strobe, -0.4 to +0.4 V, less its straight line, on the chip's own clock generator and loads (schematic) | at most 1 | 4.6205 | mV | ss_hot | missed on the schematic |
+| Time between the phi and phib crossings at the hold and track edges, in the track-and-hold bench (schematic) | at most 10 | 7.09 | ps | ss_hot | met on the schematic |
+| Strobe to the start of tracking, so the hold ends after the latches regenerate (schematic) | at least 150 | 181.55 | ps | ff_cold | met on the schematic |
 | Hold edge to the strobe, fast mode (schematic) | at least 1.7 | 1.8468 | ns | ss_cold | met on the schematic |
-| Largest gate-source, gate-drain or drain-source voltage of any bootstrap device or switch, and across the boost capacitor (schematic) | at most 1.32 | 1.5031 | V | ss_hot | missed on the schematic |
-| Track bandwidth with the 50 ohm source and the array load (schematic) | at least 700 | 458.29 | MHz | ss_hot | missed on the schematic |
+| Largest gate-source, gate-drain or drain-source voltage of any bootstrap device or switch, and across the boost capacitor (schematic) | at most 1.32 | 1.4993 | V | ss_hot | missed on the schematic |
+| Track bandwidth with the 50 ohm source and the array load (schematic) | at least 700 | 456.23 | MHz | ss_hot | missed on the schematic |
 | Time between the phi and phib crossings, fast mode (schematic) | at most 10 | 5.955 | ps | ss_hot | met on the schematic |
 | Time between the phi and phib crossings, low-power mode (schematic) | at most 10 | 6.48 | ps | ss_hot | met on the schematic |
 | Strobe skew over the 67 latch clock inputs along the estimated strobe line, fast mode (schematic) | at most 20 | 5.53 | ps | ff_cold | met on the schematic |
@@ -83,9 +82,6 @@ at the crossings of the operating ranges.
 | Largest \|DNL\| from the latch-input zero crossings of a DC sweep of the extracted preamp array with its ladder, fast mode, 10 mismatch samples | at most 0.5 | 0.15288 | LSB | tt sample 7 | met |
 | Largest \|DNL\| from the latch-input zero crossings of a DC sweep of the extracted array, fast mode, 10 mismatch samples at the slow and fast corners | at most 0.5 | 0.29983 | LSB | ss_hot sample 4 | met |
 
-The encoder's three flow rows, from `signoff sim signoff/outifa.toml encoder_flow` under
-`make -j 3` on commit 7a483b3: setup slack 0.662 ns, hold slack 0.183 ns, no route violations.
-
 At tt the analog supply takes 13.58 mW in fast mode and 3.75 mW in low-power mode, 0.42 mW and
 0.25 mW under the limits. The drawn array measures 139,230 um2 (about 1,072 um x 130 um).
 
@@ -93,7 +89,8 @@ At tt the analog supply takes 13.58 mW in fast mode and 3.75 mW in low-power mod
 ![Preamp array layout](doc/outifa_preamp_array.png)
 
 Every row that is not met stands in `signoff/pending` with its best figure: model SNDR at ss_hot
-(33.3 dB against 33.5 dB, limited by the track-and-hold's HD3 there), the track-and-hold's
+(33.33 dB against 33.5 dB, limited by the track-and-hold's HD3 there, which grows during the hold
+as the overdriven preamps' input devices enter triode), the track-and-hold's
 residue at the strobe, HD3 at ss_hot, bandwidth at the slow corners and bootstrap stress, the
 overdrive recovery at ss_hot with the drawn array, and four cases found at the crossings.
 
