@@ -83,7 +83,9 @@ at the crossings of the operating ranges.
 | Largest \|DNL\| from the latch-input zero crossings of a DC sweep of the extracted array, fast mode, 10 mismatch samples at the slow and fast corners | at most 0.5 | 0.29983 | LSB | ss_hot sample 4 | met |
 
 At tt the analog supply takes 13.58 mW in fast mode and 3.75 mW in low-power mode, 0.42 mW and
-0.25 mW under the limits. The drawn array measures 139,230 um2 (about 1,072 um x 130 um).
+0.25 mW under the limits (the ramp benches of the same CI run: schematic blocks with the extracted
+array). The drawn array measures 139,230 um2, about 1,072 um x 130 um (its layout, as the array's
+configuration in the same run reports it).
 
 ![Fast-mode ramp at tt](doc/ramp_fast_tt.png) ![DNL at tt](doc/dnl_fast_tt.png)
 ![Preamp array layout](doc/outifa_preamp_array.png)
