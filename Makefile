@@ -1,7 +1,7 @@
 PYTHON = build/venv/bin/python
 RTL = rtl/outifa_encoder_cosim.sv rtl/outifa_encoder.sv
 
-.PHONY: all venv rtl layout netlists test ramp quick crossings offset-long threshold-check plots clean
+.PHONY: all venv rtl layout draw netlists test ramp quick crossings offset-long threshold-check plots clean
 
 all: venv rtl layout
 
@@ -17,8 +17,23 @@ build/rtl/outifa_encoder.vvp: $(RTL)
 	mkdir -p $(@D)
 	iverilog -g2012 -s outifa_encoder_cosim -o $@ $(RTL)
 
-# redrawn on every call, so a patched script never meets an older GDS
+# The layout is redrawn when the hash of its sources or of the kit's Magic set-up changes, rather than
+# by date, so that a patched copy of the script never meets an older GDS whatever the copy did to the
+# files' times. A layout that did not match leaves no netlist and is drawn again on the next call.
+LAYOUT_SOURCES = layout/outifa_preamp_array.tcl layout/extblock.py layout/merge_extracted.py \
+	signoff/outifa_preamp_array.toml spice/outifa_preamp_array.spice spice/outifa_preamp.spice
+KIT_MAGIC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic
+
 layout:
+	@mkdir -p build/layout
+	@stamp=$$( (cat $(LAYOUT_SOURCES); find $(KIT_MAGIC) -type f | sort | xargs cat) | sha256sum | cut -d ' ' -f 1); \
+	if [ -f build/layout/outifa_preamp_array.merged.spice ] && [ "$$(cat build/layout/sources.sha256 2>/dev/null)" = "$$stamp" ]; then \
+		echo "layout: build/layout is up to date with its sources and the kit"; \
+	else \
+		rm -f build/layout/sources.sha256 && $(MAKE) --no-print-directory draw && echo "$$stamp" > build/layout/sources.sha256; \
+	fi
+
+draw:
 	mkdir -p build/layout
 	rm -f build/layout/outifa_preamp_array.raw.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \

@@ -77,7 +77,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
-        record = records.read(arguments.record, COLUMNS)
+        record = records.read(arguments.record, COLUMNS, either_direction=True)
         if record.scale_name == "time":
             raise ValueError(f"{arguments.record} is a transient record, not a DC sweep")
         records.print_figures(figures(record.scale, {name: record[name] for name in COLUMNS}))

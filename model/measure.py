@@ -91,7 +91,7 @@ def array_thresholds(folder, name, netlist):
     deck = decks.compose(body[0], body[1:]).replace(decks.environment("SIGNOFF_NETLIST"), str(netlist))
     run_folder = Path(folder) / name
     decks.run(run_folder, name, deck)
-    record = records.read(run_folder / "dc.dat", dnl_post.COLUMNS, scale="v-sweep")
+    record = records.read(run_folder / "dc.dat", dnl_post.COLUMNS, scale="v-sweep", either_direction=True)
     columns = {column: record[column] for column in dnl_post.COLUMNS}
     return dnl_post.find_thresholds(record.scale, columns)
 

@@ -21,8 +21,9 @@ class Record(dict):
         return self[self.scale_name]
 
 
-def read(path, columns=(), rows=2, scale=None):
-    """Read a record written by wrdata with wr_singlescale and wr_vecnames set."""
+def read(path, columns=(), rows=2, scale=None, either_direction=False):
+    """Read a record written by wrdata with wr_singlescale and wr_vecnames set. With either_direction, a
+    scale that falls from its first row to its last is accepted too and returned in rising order."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -58,7 +59,10 @@ def read(path, columns=(), rows=2, scale=None):
 
     if len(table) < rows:
         raise RecordError(f"{path}: {len(table)} rows, at least {rows} needed")
-    falling = np.flatnonzero(np.diff(table[:, 0]) <= 0)
+    steps = np.diff(table[:, 0])
+    if either_direction and np.all(steps < 0):
+        return Record(names, table[::-1])
+    falling = np.flatnonzero(steps <= 0)
     if falling.size:
         number = lines[falling[0] + 2][0]
         raise RecordError(f"{path}, line {number}: the scale {names[0]} does not increase")

@@ -166,3 +166,19 @@ def test_edge_dnl_takes_only_the_end_steps(tmp_path, capsys, errors, edge):
     # the average lsb moves with the inserted errors, so allow for it
     assert figures["edge_dnl_lsb"] == pytest.approx(edge, abs=0.02)
     assert figures["dnl_max_lsb"] > figures["edge_dnl_lsb"] or max(map(abs, errors.values())) == edge
+
+
+def test_sweep_from_the_top_down(tmp_path, capsys):
+    thresholds = with_steps({20: 0.4, 45: -0.3})
+    _, rising, _ = run(capsys, dnl_record(tmp_path / "up.txt", thresholds))
+    status, falling, _ = run(capsys, dnl_record(tmp_path / "down.txt", thresholds, sweep=np.linspace(0.45, -0.45, 451)))
+    assert status == 0
+    assert falling == pytest.approx(rising, abs=1e-9)
+    assert falling["dnl_worst_step"] == 20
+
+
+def test_sweep_that_turns_back_fails(tmp_path, capsys):
+    sweep = np.concatenate([np.linspace(-0.45, 0.45, 451), [0.44]])
+    status, figures, error = run(capsys, dnl_record(tmp_path / "dc.txt", IDEAL, sweep=sweep))
+    assert status != 0 and figures == {}
+    assert "does not increase" in error
