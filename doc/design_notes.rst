@@ -552,3 +552,21 @@ and the fault runs can only start after the specification's runs. The levers lef
 integration: trapezoidal integration changed codes against the reference run (above), and a charge
 tolerance ten times the default (chgtol 1e-13), which halved the accepted time points of a 12-cycle
 full-chip run at tt, stopped the th bench at tt with a time step too small. Neither is used.
+
+Slice clock chain
+-----------------
+
+The slice benches took their strobe and equaliser from a copy of the first cut's clock
+generator, whose hold-phase delay was four minimum inverters. The generator has since delayed
+the hold edge through an rppd and cap_cmim pair behind wider inverters, so the slice's equaliser
+opened at another time than the converter's. The copy now holds the generator's present strobe,
+hold-delay and equaliser devices, and a test compares it with the generator device by device.
+The phase split, which drives only the track-and-hold, is an 80 fF load on d4. At tt the
+hysteresis moved from -0.078 to -0.109 mV in fast mode and from -0.016 to -0.047 mV in
+low-power mode, the same figures as with the whole generator instantiated (``signoff sim
+signoff/outifa.toml slice_offset --corner tt --samples 0``, 2026-12-21, each way).
+
+The whole generator was not kept. With its input buffer and divider running at the full clock
+rate a slice run took 61 s of CPU against 25 s in fast mode and 104 s against 30 s in low-power
+mode, which over the 248 slice runs of the sign-off is about 220 core-minutes more. The copy
+takes the same time as the old one.
