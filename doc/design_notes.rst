@@ -570,3 +570,13 @@ The whole generator was not kept. With its input buffer and divider running at t
 rate a slice run took 61 s of CPU against 25 s in fast mode and 104 s against 30 s in low-power
 mode, which over the 248 slice runs of the sign-off is about 220 core-minutes more. The copy
 takes the same time as the old one.
+
+Time step of the low-power ramps
+--------------------------------
+
+Between decisions the low-power converter only divides the clock, so a longer largest time step
+than the ramps' 250 ps was tried. On an 8-sample low-power ramp at tt (``signoff sim`` of a
+temporary copy of ``ramp_lp``, 2026-12-21) a largest step of 1 ns accepted 4,613 time points
+against 4,916 and took about 7% less CPU time, with the same codes and the supply power moved
+from 3.7405 to 3.7417 mW. The clock edges every 2 ns bound the step more than the largest step
+does, so the saving was too small to pay for a moved figure, and the step stays at 250 ps.
