@@ -1,4 +1,4 @@
-"""Writes the regular netlists: outifa_ladder, outifa_preamp_array, outifa_latch_array and the top, outifa_adc.
+"""Writes the regular netlists: outifa_ladder, outifa_preamp_array, outifa_latch_array, the front end and the top, outifa_adc.
 
 Run from the project root: python3 spice/generate.py FOLDER (make netlists writes spice/).
 The cells themselves (outifa_preamp, outifa_latch and the rest) are written by hand.
@@ -98,23 +98,20 @@ def latch_array():
     return "\n".join(lines)
 
 
-def adc():
+def front():
     loads = encoder_loads()
     taps = " ".join(f"tap{j}" for j in POSITIONS)
     outputs = " ".join(f"op{j} on{j}" for j in (0, *POSITIONS, 64))
     bits = " ".join(f"t{k}" for k in range(63))
-    codes = " ".join(f"code{bit}" for bit in range(6))
-    lines = [BANNER.format(name="outifa_adc"),
+    lines = [BANNER.format(name="outifa_front"),
              *(f".include {name}.spice" for name in ("outifa_th", "outifa_ladder", "outifa_preamp", "outifa_preamp_array", "outifa_latch",
-                                                     "outifa_latch_array", "outifa_bias", "outifa_clkgen", "outifa_encoder")), "",
-             f".subckt outifa_adc avdd avss inp inn reft refb clk mode rst_n {codes} dclk", "",
-             "XCLK avdd avss clk mode strobe phi phib eqb dclk outifa_clkgen",
+                                                     "outifa_latch_array", "outifa_bias")), "",
+             f".subckt outifa_front avdd avss inp inn reft refb mode phi phib eqb strobe dclk vhp vhn {bits}", "",
              "XBIAS avdd avss mode ibn ibp outifa_bias",
              "XTH avdd avss inp inn vhp vhn phi phib outifa_th",
              f"XLAD reft refb avss {taps} outifa_ladder",
              f"XPRE avdd avss vhp vhn refb reft {taps} ibn ibp mode eqb {outputs} outifa_preamp_array",
-             f"XLAT avdd avss strobe {outputs} {bits} outifa_latch_array",
-             f"XENC avdd avss dclk rst_n {bits} {codes} outifa_encoder", "",
+             f"XLAT avdd avss strobe {outputs} {bits} outifa_latch_array", "",
              "* estimated wiring outside the drawn array",
              "XWPH phi avss cparasitic c=30f $ estimate, clock generator to switches",
              "XWPB phib avss cparasitic c=30f",
@@ -128,7 +125,21 @@ def adc():
     for j in (0, *POSITIONS, 64):
         lines.append(f"XWP{j} op{j} avss cparasitic c=8f" + " $ estimate, 40 um from preamp to latches" * (j == 0))
         lines.append(f"XWN{j} on{j} avss cparasitic c=8f")
-    lines += ["", ".ends outifa_adc", ""]
+    lines += ["", ".ends outifa_front", ""]
+    return "\n".join(lines)
+
+
+def adc():
+    bits = " ".join(f"t{k}" for k in range(63))
+    codes = " ".join(f"code{bit}" for bit in range(6))
+    lines = [BANNER.format(name="outifa_adc"),
+             *(f".include {name}.spice" for name in ("outifa_front", "outifa_clkgen", "outifa_encoder")), "",
+             "* the front end and its wiring are shared with the track-and-hold bench",
+             f".subckt outifa_adc avdd avss inp inn reft refb clk mode rst_n {codes} dclk", "",
+             "XCLK avdd avss clk mode strobe phi phib eqb dclk outifa_clkgen",
+             f"XFRONT avdd avss inp inn reft refb mode phi phib eqb strobe dclk vhp vhn {bits} outifa_front",
+             f"XENC avdd avss dclk rst_n {bits} {codes} outifa_encoder", "",
+             ".ends outifa_adc", ""]
     return "\n".join(lines)
 
 
@@ -148,7 +159,8 @@ def encoder_loads(path=LOADS):
 
 
 def netlists():
-    return {"outifa_ladder": ladder(), "outifa_preamp_array": preamp_array(), "outifa_latch_array": latch_array(), "outifa_adc": adc()}
+    return {"outifa_ladder": ladder(), "outifa_preamp_array": preamp_array(), "outifa_latch_array": latch_array(),
+            "outifa_front": front(), "outifa_adc": adc()}
 
 
 if __name__ == "__main__":

@@ -13,7 +13,7 @@ def generator():
     return module
 
 
-@pytest.mark.parametrize("name", ["outifa_ladder", "outifa_preamp_array", "outifa_latch_array", "outifa_adc"])
+@pytest.mark.parametrize("name", ["outifa_ladder", "outifa_preamp_array", "outifa_latch_array", "outifa_front", "outifa_adc"])
 def test_committed_netlist_is_generated(name):
     assert (ROOT / "spice" / f"{name}.spice").read_text() == generator().netlists()[name]
 
