@@ -1,4 +1,6 @@
-outifa_th on the chip's own clock generator, preamp array and latch array
+outifa_th on the chip's own clock generator and front end
+
+.include ../spice/outifa_front.spice
 
 .param vdd=1.2 mode=1
 .param amplitude=0.17825 fin={250meg*10/21} itest=500u
@@ -37,97 +39,13 @@ iholdp vhp 0 pwl(0 0 26.2n 0 26.25n {itest} 28n {itest} 28.05n 0 38.2n 0 38.25n 
 iholdn 0 vhn pwl(0 0 26.2n 0 26.25n {itest} 28n {itest} 28.05n 0 38.2n 0 38.25n {itest} 40n {itest} 40.05n 0)
 
 xclk avdd 0 clk mode strobe phi phib eqb dclk outifa_clkgen
-xbias avdd 0 mode ibn ibp outifa_bias
-xth avdd 0 inp inn vhp vhn phi phib outifa_th
-xladder reft refb 0 tap1 tap3 tap5 tap7 tap9 tap11 tap13 tap15 tap17 tap19 tap21 tap23 tap25 tap27 tap29 tap31 tap33 tap35 tap37 tap39 tap41 tap43 tap45 tap47 tap49 tap51 tap53 tap55 tap57 tap59 tap61 tap63 outifa_ladder
-xarray avdd 0 vhp vhn refb reft tap1 tap3 tap5 tap7 tap9 tap11 tap13 tap15 tap17 tap19 tap21 tap23 tap25 tap27 tap29 tap31 tap33 tap35 tap37 tap39 tap41 tap43 tap45 tap47 tap49 tap51 tap53 tap55 tap57 tap59 tap61 tap63 ibn ibp mode eqb op0 on0 op1 on1 op3 on3 op5 on5 op7 on7 op9 on9 op11 on11 op13 on13 op15 on15 op17 on17 op19 on19 op21 on21 op23 on23 op25 on25 op27 on27 op29 on29 op31 on31 op33 on33 op35 on35 op37 on37 op39 on39 op41 on41 op43 on43 op45 on45 op47 on47 op49 on49 op51 on51 op53 on53 op55 on55 op57 on57 op59 on59 op61 on61 op63 on63 op64 on64 outifa_preamp_array
-xlatch avdd 0 strobe op0 on0 op1 on1 op3 on3 op5 on5 op7 on7 op9 on9 op11 on11 op13 on13 op15 on15 op17 on17 op19 on19 op21 on21 op23 on23 op25 on25 op27 on27 op29 on29 op31 on31 op33 on33 op35 on35 op37 on37 op39 on39 op41 on41 op43 on43 op45 on45 op47 on47 op49 on49 op51 on51 op53 on53 op55 on55 op57 on57 op59 on59 op61 on61 op63 on63 op64 on64 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 outifa_latch_array
-
-* wiring estimates of the top level
-xwhp vhp 0 cparasitic c=100f
-xwhn vhn 0 cparasitic c=100f
-xwph phi 0 cparasitic c=30f
-xwpb phib 0 cparasitic c=30f
-xweq eqb 0 cparasitic c=100f
-xwbn ibn 0 cparasitic c=50f
-xwbp ibp 0 cparasitic c=50f
-xwp0 op0 0 cparasitic c=8f
-xwn0 on0 0 cparasitic c=8f
-xwp1 op1 0 cparasitic c=8f
-xwn1 on1 0 cparasitic c=8f
-xwp3 op3 0 cparasitic c=8f
-xwn3 on3 0 cparasitic c=8f
-xwp5 op5 0 cparasitic c=8f
-xwn5 on5 0 cparasitic c=8f
-xwp7 op7 0 cparasitic c=8f
-xwn7 on7 0 cparasitic c=8f
-xwp9 op9 0 cparasitic c=8f
-xwn9 on9 0 cparasitic c=8f
-xwp11 op11 0 cparasitic c=8f
-xwn11 on11 0 cparasitic c=8f
-xwp13 op13 0 cparasitic c=8f
-xwn13 on13 0 cparasitic c=8f
-xwp15 op15 0 cparasitic c=8f
-xwn15 on15 0 cparasitic c=8f
-xwp17 op17 0 cparasitic c=8f
-xwn17 on17 0 cparasitic c=8f
-xwp19 op19 0 cparasitic c=8f
-xwn19 on19 0 cparasitic c=8f
-xwp21 op21 0 cparasitic c=8f
-xwn21 on21 0 cparasitic c=8f
-xwp23 op23 0 cparasitic c=8f
-xwn23 on23 0 cparasitic c=8f
-xwp25 op25 0 cparasitic c=8f
-xwn25 on25 0 cparasitic c=8f
-xwp27 op27 0 cparasitic c=8f
-xwn27 on27 0 cparasitic c=8f
-xwp29 op29 0 cparasitic c=8f
-xwn29 on29 0 cparasitic c=8f
-xwp31 op31 0 cparasitic c=8f
-xwn31 on31 0 cparasitic c=8f
-xwp33 op33 0 cparasitic c=8f
-xwn33 on33 0 cparasitic c=8f
-xwp35 op35 0 cparasitic c=8f
-xwn35 on35 0 cparasitic c=8f
-xwp37 op37 0 cparasitic c=8f
-xwn37 on37 0 cparasitic c=8f
-xwp39 op39 0 cparasitic c=8f
-xwn39 on39 0 cparasitic c=8f
-xwp41 op41 0 cparasitic c=8f
-xwn41 on41 0 cparasitic c=8f
-xwp43 op43 0 cparasitic c=8f
-xwn43 on43 0 cparasitic c=8f
-xwp45 op45 0 cparasitic c=8f
-xwn45 on45 0 cparasitic c=8f
-xwp47 op47 0 cparasitic c=8f
-xwn47 on47 0 cparasitic c=8f
-xwp49 op49 0 cparasitic c=8f
-xwn49 on49 0 cparasitic c=8f
-xwp51 op51 0 cparasitic c=8f
-xwn51 on51 0 cparasitic c=8f
-xwp53 op53 0 cparasitic c=8f
-xwn53 on53 0 cparasitic c=8f
-xwp55 op55 0 cparasitic c=8f
-xwn55 on55 0 cparasitic c=8f
-xwp57 op57 0 cparasitic c=8f
-xwn57 on57 0 cparasitic c=8f
-xwp59 op59 0 cparasitic c=8f
-xwn59 on59 0 cparasitic c=8f
-xwp61 op61 0 cparasitic c=8f
-xwn61 on61 0 cparasitic c=8f
-xwp63 op63 0 cparasitic c=8f
-xwn63 on63 0 cparasitic c=8f
-xwp64 op64 0 cparasitic c=8f
-xwn64 on64 0 cparasitic c=8f
-
-* the encoder's clock input and its wiring
-xwdclk dclk 0 cparasitic c=20f
+xfront avdd 0 inp inn reft refb mode phi phib eqb strobe dclk vhp vhn t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 outifa_front
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(strobe) v(avdd) v(inn) v(inp) v(phi) v(phib) v(vhn) v(vhp) v(xth.bottom_n) v(xth.bottom_p) v(xth.bottom_reset) v(xth.cascode_n) v(xth.cascode_p) v(xth.gate_n) v(xth.gate_p) v(xth.pass_n) v(xth.pass_p) v(xth.pull_n) v(xth.pull_p) v(xth.top_n) v(xth.top_p)
+save v(strobe) v(avdd) v(inp) v(inn) v(vhp) v(vhn) v(phi) v(phib) v(xfront.xth.phi_b) v(xfront.xth.phi_late) v(xfront.xth.reset_mid) v(xfront.xth.bottom_reset) v(xfront.xth.dummy_p) v(xfront.xth.dummy_n) v(xfront.xth.top_p) v(xfront.xth.bottom_p) v(xfront.xth.gate_p) v(xfront.xth.pass_p) v(xfront.xth.pull_p) v(xfront.xth.cascode_p) v(xfront.xth.top_n) v(xfront.xth.bottom_n) v(xfront.xth.gate_n) v(xfront.xth.pass_n) v(xfront.xth.pull_n) v(xfront.xth.cascode_n) v(xfront.xth.turn_p) v(xfront.xth.turn_n)
 tran 20p 126.3n 0 250p
 let vhd = v(vhp) - v(vhn)
 let vhc = (v(vhp) + v(vhn))/2
@@ -213,259 +131,11 @@ let ron_p_100 = (pin_100 - phold_100)/itest
 let ron_n_060 = (nhold_060 - nin_060)/itest
 print ron_n_060 ron_p_080 ron_n_080 ron_p_100
 
-* largest gate-source, gate-drain and drain-source voltage of each bootstrap device, either side, after the first hold
-let across = abs(v(xth.top_p) - v(xth.bottom_p))
-meas tran pair max across from=5n
-let peak_xcb = pair
-let across = abs(v(xth.top_n) - v(xth.bottom_n))
-meas tran pair max across from=5n
-let peak_xcb = (peak_xcb + pair + abs(peak_xcb - pair))/2
-let across = abs(v(xth.gate_p) - v(xth.top_p))
-meas tran pair max across from=5n
-let peak_xm3 = pair
-let across = abs(v(xth.gate_p) - v(avdd))
-meas tran pair max across from=5n
-let peak_xm3 = (peak_xm3 + pair + abs(peak_xm3 - pair))/2
-let across = abs(v(avdd) - v(xth.top_p))
-meas tran pair max across from=5n
-let peak_xm3 = (peak_xm3 + pair + abs(peak_xm3 - pair))/2
-let across = abs(v(xth.gate_n) - v(xth.top_n))
-meas tran pair max across from=5n
-let peak_xm3 = (peak_xm3 + pair + abs(peak_xm3 - pair))/2
-let across = abs(v(xth.gate_n) - v(avdd))
-meas tran pair max across from=5n
-let peak_xm3 = (peak_xm3 + pair + abs(peak_xm3 - pair))/2
-let across = abs(v(avdd) - v(xth.top_n))
-meas tran pair max across from=5n
-let peak_xm3 = (peak_xm3 + pair + abs(peak_xm3 - pair))/2
-let across = abs(v(xth.bottom_reset))
-meas tran pair max across from=5n
-let peak_xm4 = pair
-let across = abs(v(xth.bottom_reset) - v(xth.bottom_p))
-meas tran pair max across from=5n
-let peak_xm4 = (peak_xm4 + pair + abs(peak_xm4 - pair))/2
-let across = abs(v(xth.bottom_p))
-meas tran pair max across from=5n
-let peak_xm4 = (peak_xm4 + pair + abs(peak_xm4 - pair))/2
-let across = abs(v(xth.bottom_reset))
-meas tran pair max across from=5n
-let peak_xm4 = (peak_xm4 + pair + abs(peak_xm4 - pair))/2
-let across = abs(v(xth.bottom_reset) - v(xth.bottom_n))
-meas tran pair max across from=5n
-let peak_xm4 = (peak_xm4 + pair + abs(peak_xm4 - pair))/2
-let across = abs(v(xth.bottom_n))
-meas tran pair max across from=5n
-let peak_xm4 = (peak_xm4 + pair + abs(peak_xm4 - pair))/2
-let across = abs(v(xth.gate_p) - v(xth.top_p))
-meas tran pair max across from=5n
-let peak_xm5 = pair
-let across = abs(v(xth.gate_p) - v(xth.pass_p))
-meas tran pair max across from=5n
-let peak_xm5 = (peak_xm5 + pair + abs(peak_xm5 - pair))/2
-let across = abs(v(xth.pass_p) - v(xth.top_p))
-meas tran pair max across from=5n
-let peak_xm5 = (peak_xm5 + pair + abs(peak_xm5 - pair))/2
-let across = abs(v(xth.gate_n) - v(xth.top_n))
-meas tran pair max across from=5n
-let peak_xm5 = (peak_xm5 + pair + abs(peak_xm5 - pair))/2
-let across = abs(v(xth.gate_n) - v(xth.pass_n))
-meas tran pair max across from=5n
-let peak_xm5 = (peak_xm5 + pair + abs(peak_xm5 - pair))/2
-let across = abs(v(xth.pass_n) - v(xth.top_n))
-meas tran pair max across from=5n
-let peak_xm5 = (peak_xm5 + pair + abs(peak_xm5 - pair))/2
-let across = abs(v(phi) - v(xth.bottom_p))
-meas tran pair max across from=5n
-let peak_xm6 = pair
-let across = abs(v(phi) - v(xth.pass_p))
-meas tran pair max across from=5n
-let peak_xm6 = (peak_xm6 + pair + abs(peak_xm6 - pair))/2
-let across = abs(v(xth.pass_p) - v(xth.bottom_p))
-meas tran pair max across from=5n
-let peak_xm6 = (peak_xm6 + pair + abs(peak_xm6 - pair))/2
-let across = abs(v(phi) - v(xth.bottom_n))
-meas tran pair max across from=5n
-let peak_xm6 = (peak_xm6 + pair + abs(peak_xm6 - pair))/2
-let across = abs(v(phi) - v(xth.pass_n))
-meas tran pair max across from=5n
-let peak_xm6 = (peak_xm6 + pair + abs(peak_xm6 - pair))/2
-let across = abs(v(xth.pass_n) - v(xth.bottom_n))
-meas tran pair max across from=5n
-let peak_xm6 = (peak_xm6 + pair + abs(peak_xm6 - pair))/2
-let across = abs(v(xth.gate_p) - v(xth.bottom_p))
-meas tran pair max across from=5n
-let peak_xm11 = pair
-let across = abs(v(xth.gate_p) - v(xth.pass_p))
-meas tran pair max across from=5n
-let peak_xm11 = (peak_xm11 + pair + abs(peak_xm11 - pair))/2
-let across = abs(v(xth.pass_p) - v(xth.bottom_p))
-meas tran pair max across from=5n
-let peak_xm11 = (peak_xm11 + pair + abs(peak_xm11 - pair))/2
-let across = abs(v(xth.gate_n) - v(xth.bottom_n))
-meas tran pair max across from=5n
-let peak_xm11 = (peak_xm11 + pair + abs(peak_xm11 - pair))/2
-let across = abs(v(xth.gate_n) - v(xth.pass_n))
-meas tran pair max across from=5n
-let peak_xm11 = (peak_xm11 + pair + abs(peak_xm11 - pair))/2
-let across = abs(v(xth.pass_n) - v(xth.bottom_n))
-meas tran pair max across from=5n
-let peak_xm11 = (peak_xm11 + pair + abs(peak_xm11 - pair))/2
-let across = abs(v(xth.pass_p) - v(xth.top_p))
-meas tran pair max across from=5n
-let peak_xm8 = pair
-let across = abs(v(xth.pass_p) - v(xth.gate_p))
-meas tran pair max across from=5n
-let peak_xm8 = (peak_xm8 + pair + abs(peak_xm8 - pair))/2
-let across = abs(v(xth.gate_p) - v(xth.top_p))
-meas tran pair max across from=5n
-let peak_xm8 = (peak_xm8 + pair + abs(peak_xm8 - pair))/2
-let across = abs(v(xth.pass_n) - v(xth.top_n))
-meas tran pair max across from=5n
-let peak_xm8 = (peak_xm8 + pair + abs(peak_xm8 - pair))/2
-let across = abs(v(xth.pass_n) - v(xth.gate_n))
-meas tran pair max across from=5n
-let peak_xm8 = (peak_xm8 + pair + abs(peak_xm8 - pair))/2
-let across = abs(v(xth.gate_n) - v(xth.top_n))
-meas tran pair max across from=5n
-let peak_xm8 = (peak_xm8 + pair + abs(peak_xm8 - pair))/2
-let across = abs(v(xth.gate_p) - v(inp))
-meas tran pair max across from=5n
-let peak_xm9 = pair
-let across = abs(v(xth.gate_p) - v(xth.bottom_p))
-meas tran pair max across from=5n
-let peak_xm9 = (peak_xm9 + pair + abs(peak_xm9 - pair))/2
-let across = abs(v(xth.bottom_p) - v(inp))
-meas tran pair max across from=5n
-let peak_xm9 = (peak_xm9 + pair + abs(peak_xm9 - pair))/2
-let across = abs(v(xth.gate_n) - v(inn))
-meas tran pair max across from=5n
-let peak_xm9 = (peak_xm9 + pair + abs(peak_xm9 - pair))/2
-let across = abs(v(xth.gate_n) - v(xth.bottom_n))
-meas tran pair max across from=5n
-let peak_xm9 = (peak_xm9 + pair + abs(peak_xm9 - pair))/2
-let across = abs(v(xth.bottom_n) - v(inn))
-meas tran pair max across from=5n
-let peak_xm9 = (peak_xm9 + pair + abs(peak_xm9 - pair))/2
-let across = abs(v(xth.gate_p) - v(xth.pull_p))
-meas tran pair max across from=5n
-let peak_xm7 = pair
-let across = abs(v(xth.gate_p) - v(xth.pull_p))
-meas tran pair max across from=5n
-let peak_xm7 = (peak_xm7 + pair + abs(peak_xm7 - pair))/2
-let across = abs(v(xth.gate_n) - v(xth.pull_n))
-meas tran pair max across from=5n
-let peak_xm7 = (peak_xm7 + pair + abs(peak_xm7 - pair))/2
-let across = abs(v(xth.gate_n) - v(xth.pull_n))
-meas tran pair max across from=5n
-let peak_xm7 = (peak_xm7 + pair + abs(peak_xm7 - pair))/2
-let across = abs(v(avdd) - v(xth.cascode_p))
-meas tran pair max across from=5n
-let peak_xm12 = pair
-let across = abs(v(avdd) - v(xth.pull_p))
-meas tran pair max across from=5n
-let peak_xm12 = (peak_xm12 + pair + abs(peak_xm12 - pair))/2
-let across = abs(v(xth.pull_p) - v(xth.cascode_p))
-meas tran pair max across from=5n
-let peak_xm12 = (peak_xm12 + pair + abs(peak_xm12 - pair))/2
-let across = abs(v(avdd) - v(xth.cascode_n))
-meas tran pair max across from=5n
-let peak_xm12 = (peak_xm12 + pair + abs(peak_xm12 - pair))/2
-let across = abs(v(avdd) - v(xth.pull_n))
-meas tran pair max across from=5n
-let peak_xm12 = (peak_xm12 + pair + abs(peak_xm12 - pair))/2
-let across = abs(v(xth.pull_n) - v(xth.cascode_n))
-meas tran pair max across from=5n
-let peak_xm12 = (peak_xm12 + pair + abs(peak_xm12 - pair))/2
-let across = abs(v(phib))
-meas tran pair max across from=5n
-let peak_xm10 = pair
-let across = abs(v(phib) - v(xth.cascode_p))
-meas tran pair max across from=5n
-let peak_xm10 = (peak_xm10 + pair + abs(peak_xm10 - pair))/2
-let across = abs(v(xth.cascode_p))
-meas tran pair max across from=5n
-let peak_xm10 = (peak_xm10 + pair + abs(peak_xm10 - pair))/2
-let across = abs(v(phib))
-meas tran pair max across from=5n
-let peak_xm10 = (peak_xm10 + pair + abs(peak_xm10 - pair))/2
-let across = abs(v(phib) - v(xth.cascode_n))
-meas tran pair max across from=5n
-let peak_xm10 = (peak_xm10 + pair + abs(peak_xm10 - pair))/2
-let across = abs(v(xth.cascode_n))
-meas tran pair max across from=5n
-let peak_xm10 = (peak_xm10 + pair + abs(peak_xm10 - pair))/2
-let across = abs(v(xth.pass_p) - v(xth.bottom_p))
-meas tran pair max across from=5n
-let peak_xm13 = pair
-let across = abs(v(xth.pass_p) - v(xth.gate_p))
-meas tran pair max across from=5n
-let peak_xm13 = (peak_xm13 + pair + abs(peak_xm13 - pair))/2
-let across = abs(v(xth.gate_p) - v(xth.bottom_p))
-meas tran pair max across from=5n
-let peak_xm13 = (peak_xm13 + pair + abs(peak_xm13 - pair))/2
-let across = abs(v(xth.pass_n) - v(xth.bottom_n))
-meas tran pair max across from=5n
-let peak_xm13 = (peak_xm13 + pair + abs(peak_xm13 - pair))/2
-let across = abs(v(xth.pass_n) - v(xth.gate_n))
-meas tran pair max across from=5n
-let peak_xm13 = (peak_xm13 + pair + abs(peak_xm13 - pair))/2
-let across = abs(v(xth.gate_n) - v(xth.bottom_n))
-meas tran pair max across from=5n
-let peak_xm13 = (peak_xm13 + pair + abs(peak_xm13 - pair))/2
-let across = abs(v(xth.gate_p) - v(inp))
-meas tran pair max across from=5n
-let peak_xmn = pair
-let across = abs(v(xth.gate_p) - v(vhp))
-meas tran pair max across from=5n
-let peak_xmn = (peak_xmn + pair + abs(peak_xmn - pair))/2
-let across = abs(v(vhp) - v(inp))
-meas tran pair max across from=5n
-let peak_xmn = (peak_xmn + pair + abs(peak_xmn - pair))/2
-let across = abs(v(xth.gate_n) - v(inn))
-meas tran pair max across from=5n
-let peak_xmn = (peak_xmn + pair + abs(peak_xmn - pair))/2
-let across = abs(v(xth.gate_n) - v(vhn))
-meas tran pair max across from=5n
-let peak_xmn = (peak_xmn + pair + abs(peak_xmn - pair))/2
-let across = abs(v(vhn) - v(inn))
-meas tran pair max across from=5n
-let peak_xmn = (peak_xmn + pair + abs(peak_xmn - pair))/2
-let across = abs(v(phib) - v(inp))
-meas tran pair max across from=5n
-let peak_xmp = pair
-let across = abs(v(phib) - v(vhp))
-meas tran pair max across from=5n
-let peak_xmp = (peak_xmp + pair + abs(peak_xmp - pair))/2
-let across = abs(v(vhp) - v(inp))
-meas tran pair max across from=5n
-let peak_xmp = (peak_xmp + pair + abs(peak_xmp - pair))/2
-let across = abs(v(phib) - v(inn))
-meas tran pair max across from=5n
-let peak_xmp = (peak_xmp + pair + abs(peak_xmp - pair))/2
-let across = abs(v(phib) - v(vhn))
-meas tran pair max across from=5n
-let peak_xmp = (peak_xmp + pair + abs(peak_xmp - pair))/2
-let across = abs(v(vhn) - v(inn))
-meas tran pair max across from=5n
-let peak_xmp = (peak_xmp + pair + abs(peak_xmp - pair))/2
-let bootstrap_peak_v = peak_xcb
-let bootstrap_peak_v = (bootstrap_peak_v + peak_xm3 + abs(bootstrap_peak_v - peak_xm3))/2
-let bootstrap_peak_v = (bootstrap_peak_v + peak_xm4 + abs(bootstrap_peak_v - peak_xm4))/2
-let bootstrap_peak_v = (bootstrap_peak_v + peak_xm5 + abs(bootstrap_peak_v - peak_xm5))/2
-let bootstrap_peak_v = (bootstrap_peak_v + peak_xm6 + abs(bootstrap_peak_v - peak_xm6))/2
-let bootstrap_peak_v = (bootstrap_peak_v + peak_xm11 + abs(bootstrap_peak_v - peak_xm11))/2
-let bootstrap_peak_v = (bootstrap_peak_v + peak_xm8 + abs(bootstrap_peak_v - peak_xm8))/2
-let bootstrap_peak_v = (bootstrap_peak_v + peak_xm9 + abs(bootstrap_peak_v - peak_xm9))/2
-let bootstrap_peak_v = (bootstrap_peak_v + peak_xm7 + abs(bootstrap_peak_v - peak_xm7))/2
-let bootstrap_peak_v = (bootstrap_peak_v + peak_xm12 + abs(bootstrap_peak_v - peak_xm12))/2
-let bootstrap_peak_v = (bootstrap_peak_v + peak_xm10 + abs(bootstrap_peak_v - peak_xm10))/2
-let bootstrap_peak_v = (bootstrap_peak_v + peak_xm13 + abs(bootstrap_peak_v - peak_xm13))/2
-let bootstrap_peak_v = (bootstrap_peak_v + peak_xmn + abs(bootstrap_peak_v - peak_xmn))/2
-let bootstrap_peak_v = (bootstrap_peak_v + peak_xmp + abs(bootstrap_peak_v - peak_xmp))/2
-print peak_xcb peak_xm3 peak_xm4 peak_xm5 peak_xm6 peak_xm11 peak_xm8 peak_xm9 peak_xm7 peak_xm12 peak_xm10 peak_xm13 peak_xmn peak_xmp bootstrap_peak_v
-
 * tone record for th_post
 wrdata th.dat vhd v(strobe)
+
+* every node of the T/H, for the peak voltage across each of its devices in th_post
+wrdata th_nodes.dat v(avdd) v(inp) v(inn) v(vhp) v(vhn) v(phi) v(phib) v(xfront.xth.phi_b) v(xfront.xth.phi_late) v(xfront.xth.reset_mid) v(xfront.xth.bottom_reset) v(xfront.xth.dummy_p) v(xfront.xth.dummy_n) v(xfront.xth.top_p) v(xfront.xth.bottom_p) v(xfront.xth.gate_p) v(xfront.xth.pass_p) v(xfront.xth.pull_p) v(xfront.xth.cascode_p) v(xfront.xth.top_n) v(xfront.xth.bottom_n) v(xfront.xth.gate_n) v(xfront.xth.pass_n) v(xfront.xth.pull_n) v(xfront.xth.cascode_n) v(xfront.xth.turn_p) v(xfront.xth.turn_n)
 .endc
 
 .end

@@ -122,3 +122,129 @@ def test_tone_off_its_bin_fails(tmp_path, capsys, detune):
     status, figures, error = run(capsys, tone_record(tmp_path / "th.dat", detune=detune))
     assert status == 1 and not figures
     assert "not coherent" in error
+
+
+CELL = """.subckt outifa_th avdd avss in out clock
+XM1 out gate in avss sg13_lv_nmos w=1u l=0.13u $ switch
+XM2 avdd gate top top sg13_lv_pmos w=1u l=0.13u
+XC1 top in cap_cmim w=5u l=5u
+XW1 gate avss cparasitic c=5f
+.ends outifa_th
+"""
+
+DECK = """stress test
+.include cells.spice
+.subckt wrapper vdd in out clock
+XTH vdd 0 in out clock outifa_th
+.ends wrapper
+xfront avdd inp vhp phi wrapper
+.end
+"""
+
+
+def node_record(path, spike_at=None, **peaks):
+    """Nodes of the deck above as ngspice names them, each a triangle peaking at 10 ns at its level."""
+    time = np.linspace(0, 20e-9, 2001)
+    triangle = np.interp(time, [0, 10e-9, 20e-9], [0, 1, 0])
+    levels = {"v(avdd)": 1.2, "v(inp)": 0.3, "v(vhp)": 0.4, "v(phi)": 0.0,
+              "v(xfront.xth.gate)": 0.5, "v(xfront.xth.top)": 0.8}
+    levels.update(peaks)
+    columns = {name: level * triangle for name, level in levels.items()}
+    if spike_at is not None:
+        columns["v(xfront.xth.gate)"] = columns["v(xfront.xth.gate)"] + 5.0 * (np.abs(time - spike_at) < 0.2e-9)
+    names = list(columns)
+    np.savetxt(path, np.column_stack([time, *columns.values()]), fmt="%.12e",
+               header="time " + " ".join(names), comments="")
+    return path
+
+
+def stress_run(capsys, folder, nodes, cell=CELL, deck=DECK, start="5e-9"):
+    (folder / "cells.spice").write_text(cell)
+    (folder / "deck.sp").write_text(deck)
+    status = th_post.main([str(tone_record(folder / "th.dat")), "--column", "vhd", "--strobe", "v(strobe)",
+                           "--first", "38e-9", "--period", str(PERIOD), "--count", str(COUNT), "--bin", str(BIN),
+                           "--stress", str(nodes), "--deck", str(folder / "deck.sp"), "--stress-from", start])
+    output = capsys.readouterr()
+    figures = {name: float(value) for name, value in
+               (line.split(" = ") for line in output.out.splitlines() if " = " in line)}
+    notes = [line for line in output.out.splitlines() if line.startswith("stress ")]
+    return status, figures, notes, output.err
+
+
+def test_stress_takes_every_pair_through_the_hierarchy(tmp_path, capsys):
+    status, figures, notes, _ = stress_run(capsys, tmp_path, node_record(tmp_path / "nodes.dat"))
+    assert status == 0
+    # xm2: d=avdd 1.2, g=gate 0.5, s=top 0.8, so gd 0.7 is its worst; xm1: g 0.5, s inp 0.3, d vhp 0.4;
+    # xc1 top 0.8 against inp 0.3; avdd against ground is no pair of any device
+    assert figures["bootstrap_peak_v"] == pytest.approx(0.7, abs=1e-9)
+    assert notes[0].split()[1:3] == ["xfront.xth.xm2", "gd"]
+    assert "xfront.xth.xw1" not in " ".join(notes)
+
+
+def test_stress_counts_negative_voltages(tmp_path, capsys):
+    status, figures, notes, _ = stress_run(capsys, tmp_path, node_record(tmp_path / "nodes.dat", **{"v(inp)": -1.0}))
+    assert status == 0
+    # xc1 now holds 1.8 V, ahead of xm1 (gate-source 1.5 V, drain-source 1.4 V)
+    assert figures["bootstrap_peak_v"] == pytest.approx(1.8, abs=1e-9)
+    assert notes[0].split()[1:3] == ["xfront.xth.xc1", "plusminus"]
+
+
+def test_stress_grounded_port_reads_zero(tmp_path, capsys):
+    # avss is tied to ground in the wrapper, so the gate-source voltage of xm1 is its gate alone
+    cell = CELL.replace("XM1 out gate in avss", "XM1 out gate avss avss")
+    status, figures, notes, _ = stress_run(capsys, tmp_path, node_record(tmp_path / "nodes.dat",
+                                                                         **{"v(xfront.xth.gate)": 1.1}), cell=cell)
+    assert status == 0
+    assert figures["bootstrap_peak_v"] == pytest.approx(1.1, abs=1e-9)
+    assert notes[0].split()[1:3] == ["xfront.xth.xm1", "gs"]
+
+
+def test_stress_window_skips_the_start(tmp_path, capsys):
+    nodes = node_record(tmp_path / "nodes.dat", spike_at=2e-9)
+    status, figures, _, _ = stress_run(capsys, tmp_path, nodes)
+    assert status == 0 and figures["bootstrap_peak_v"] == pytest.approx(0.7, abs=1e-9)
+    status, figures, _, _ = stress_run(capsys, tmp_path, nodes, start="1e-9")
+    assert status == 0 and figures["bootstrap_peak_v"] > 5
+
+
+def test_stress_missing_node_fails(tmp_path, capsys):
+    path = node_record(tmp_path / "nodes.dat")
+    path.write_text(path.read_text().replace("v(xfront.xth.top)", "v(xfront.xth.bottom)", 1))
+    status, figures, _, error = stress_run(capsys, tmp_path, path)
+    assert status == 1 and not figures
+    assert "no column v(xfront.xth.top)" in error
+
+
+def test_stress_unknown_device_fails(tmp_path, capsys):
+    cell = CELL.replace("cap_cmim", "cap_rfcmim")
+    status, figures, _, error = stress_run(capsys, tmp_path, node_record(tmp_path / "nodes.dat"), cell=cell)
+    assert status == 1 and not figures
+    assert "cap_rfcmim" in error
+
+
+def test_stress_needs_one_instance(tmp_path, capsys):
+    deck = DECK.replace("xfront avdd inp vhp phi wrapper", "xfront avdd inp vhp phi wrapper\nxother avdd inp vhp phi wrapper")
+    status, figures, _, error = stress_run(capsys, tmp_path, node_record(tmp_path / "nodes.dat"), deck=deck)
+    assert status == 1 and not figures
+    assert "2 instances" in error
+
+
+def test_stress_missing_deck_fails(tmp_path, capsys):
+    (tmp_path / "cells.spice").write_text(CELL)
+    status = th_post.main([str(tone_record(tmp_path / "th.dat")), "--column", "vhd", "--strobe", "v(strobe)",
+                           "--first", "38e-9", "--period", str(PERIOD), "--count", str(COUNT), "--bin", str(BIN),
+                           "--stress", str(node_record(tmp_path / "nodes.dat")), "--deck", str(tmp_path / "absent.sp")])
+    output = capsys.readouterr()
+    assert status == 1 and not output.out
+
+
+def test_committed_bench_saves_every_node_of_the_cell():
+    from model import decks
+    netlist = th_post.Netlist(decks.flatten(decks.ROOT / "bench" / "th.sp"))
+    (path, resolve), = netlist.find("outifa_th")
+    text = (decks.ROOT / "bench" / "th.sp").read_text()
+    written = next(line for line in text.splitlines() if line.startswith("wrdata th_nodes.dat")).split()[2:]
+    for _, _, terminals in th_post.devices(netlist, "outifa_th"):
+        for node in terminals.values():
+            name = resolve(node)
+            assert name == "0" or f"v({name})" in written
