@@ -49,7 +49,7 @@ XWGP gate_p avss cparasitic c=5f $ estimated wiring of the switch gate
 * gate down. Otherwise the boost capacitor is dragged down with the gate and kicks the input through xm9p
 * while the switch is still closed. A larger xckp or a weaker xm11p lifts it further but lets the gate
 * of xm8p lag the bottom plate as tracking starts, which stresses xm8p beyond avdd.
-XCKP pass_p phib cap_cmim w=3.6u l=3.6u $ 20 fF, at 40 fF the hold edge lifted pass_p 1.34 V above pull_p at ss_cold
+XCKP pass_p phib cap_cmim w=4.5u l=4.5u $ 30 fF, at 40 fF the hold edge lifted pass_p 1.34 V above pull_p at ss_cold
 
 * switch, negative side
 XMNN vhn gate_n inn avss sg13_lv_nmos w=36u l=0.13u ng=6 $ matched to xmnp
@@ -74,6 +74,6 @@ XM10N cascode_n phib avss avss sg13_lv_nmos w=10u l=0.13u ng=2 $ matched to xm10
 XM13N gate_n pass_n pull_n avss sg13_lv_nmos w=0.5u l=0.13u $ matched to xm13p
 XWTN top_n avss cparasitic c=10f $ estimated n-well and wiring of the boost top plate
 XWGN gate_n avss cparasitic c=5f $ estimated wiring of the switch gate
-XCKN pass_n phib cap_cmim w=3.6u l=3.6u $ matched to xckp
+XCKN pass_n phib cap_cmim w=4.5u l=4.5u $ matched to xckp
 
 .ends outifa_th
