@@ -283,11 +283,157 @@ Bootstrap stress
 
 The pull-down cascode of the bootstrap saw 1.61 V across drain and source at ff_cold, because a
 cascode whose gate sits at AVDD only conducts with the input plus a threshold across it. It is
-now a diode in series with a cascode, 0.88 V at most, and a small device shorts the diode in
-hold so that the switch gate ends at 0.02 V. A first version of that device went to the bottom
-plate and left 0.07 to 0.23 V at ss_cold. The turn-on device (xm6) still sees 1.39 to 1.51 V as
-the hold starts, because the kick capacitor and xm5 lift pass_p above the input before the
-bottom plate is reset.
+now a diode in series with a cascode, 0.88 V at most, and a small device (xm13) shorts the diode
+in hold so that the switch gate ends at 0.02 V. A first version of that device went to the bottom
+plate and left 0.07 to 0.23 V at ss_cold.
+
+The th bench then took its terminal pairs from a hand-kept list, which still named the first
+terminals of xm13 and so missed its gate-source voltage. ``th_post`` now takes the pairs from the
+netlist itself: it follows the deck's hierarchy to the one instance of outifa_th, and takes the
+peak of gate-source, gate-drain and drain-source of every MOS device, and of the voltage across
+every cap_cmim, from 5 ns on, out of a record of every node of the T/H that the bench writes
+(``th_nodes.dat``). A node missing from the record or a device model it does not know fails the
+run. The estimated wiring capacitors are not devices and are left out, and so are the bulk pairs,
+since the gate of any bootstrapped NMOS switch sits at the input plus AVDD over a grounded body.
+On the node record of commit 30d2e73 at ss_hot it gives 1.499 V across gate and drain of xm6n, as
+the hand list did, and 1.352 V gate-source on xm13n (``signoff sim signoff/outifa.toml th
+--corner ss_hot --samples 0`` with the node record added, 542 s of CPU).
+
+Both came from pass_p at the hold edge. The kick capacitor and xm5, whose source was the top
+plate, lifted pass_p toward the input plus AVDD while the bottom plate still sat at the input, so
+pass_p reached 1.48 V at ss_hot with phi already low on the gate of xm6 and pull_p already near
+ground under xm13. Now xm5 pulls pass_p to AVDD, a cascode (xm14, gate at AVDD) keeps pass_p off
+the drain of xm6, and xm6 and xm14 are 4 um each, twice the single device they replace, since they
+conduct in series. The kick capacitor was tried at 20, 30 and 40 fF in a deck of the T/H and the clock
+generator alone with 1.7 pF on each hold node (not kept): at 40 fF xm13 still saw 1.34 V at
+ss_cold, at 20 fF HD3 at ss_hot on the th bench with its former loads was 0.36 dB worse than
+before (-38.06 against -38.42 dBc), and 30 fF is kept.
+With the whole T/H now checked, the phase inverter that drives phi_late turned out too small, as
+the gates of xrp2 and xrn2 pulled phi_late below ground at ff_cold, so that inverter is four
+times wider and the one before it twice.
+
+.. list-table:: th bench, 30 fF kick capacitor, shared front end (``signoff sim signoff/outifa.toml th --corner C --samples 0`` on commit b3986cd, 2026-12-22)
+   :header-rows: 1
+
+   * - Corner
+     - Peak voltage, device and pair
+     - HD3
+     - Residue
+     - Bandwidth
+     - Crossing
+     - Reopen
+     - Hold
+     - CPU
+   * - tt
+     - 1.297 V, xlbp drain-source
+     - -45.0 dBc
+     - 3.55 mV
+     - 578 MHz
+     - 6.23 ps
+     - 235 ps
+     - 1.90 ns
+     - 474 s
+   * - ss_hot
+     - 1.228 V, xlbp drain-source
+     - -38.2 dBc
+     - 4.56 mV
+     - 474 MHz
+     - 6.74 ps
+     - 301 ps
+     - 1.87 ns
+     - 460 s
+   * - ss_cold
+     - 1.255 V, xlbp drain-source
+     - -48.0 dBc
+     - 2.59 mV
+     - 478 MHz
+     - 3.96 ps
+     - 344 ps
+     - 1.84 ns
+     - 478 s
+   * - ff_cold
+     - 1.401 V, xlbp drain-source
+     - -62.9 dBc
+     - 0.32 mV
+     - 659 MHz
+     - 7.21 ps
+     - 182 ps
+     - 1.93 ns
+     - 462 s
+
+Before the change (CI run of commit 52d1dbe) the figures were 1.499 V, -38.4 dBc, 4.62 mV,
+456 MHz, 7.09 ps, 301 ps and 1.87 ns at ss_hot, and HD3 was -45.1, -47.4 and -64.7 dBc and the
+residue 3.47, 2.34 and 0.29 mV at tt, ss_cold and ff_cold. With the bench's former loads the new
+T/H alone gives HD3 -45.21 dBc and a residue of 3.41 mV at tt, and 2.33 mV at ss_cold, so there
+it is as good as before, and the losses at tt and ss_cold in the table come from the converter's
+loads (front end shared with the converter, below). HD3 at ss_hot is 0.24 dB worse, less than the
+0.3 dB that KLU alone moved it (CPU of the sign-off, below), and at tt it now meets -45 dBc by
+0.003 dB.
+
+ff_cold is still missed: 34 devices of the T/H see 1.32 to 1.40 V there, each from a coupling
+overshoot a few tens of picoseconds long on a clock edge. The clock generator's phi overshoots
+AVDD by up to 24 mV at 1.32 V, so every device with phi on its gate and a rail on its source
+exceeds 1.32 V whatever the T/H does (xrn1, 1.344 V gate-source). Inside the T/H, the bottom plate
+dips 80 mV below ground as tracking starts, because the switch gate draws charge from the boost
+capacitor after xm4 has let the bottom plate go and before xm9 holds it at the input, which puts
+1.39 V gate-source on xm6. phi_late and the source of the pull-down cascode (cascode_p) dip 65 to
+80 mV below ground on the edges of their neighbours, which puts 1.38 to 1.40 V on xlbp, xrp2,
+xrn2 and xm12. In the T/H-only deck phi_late dipped 130 mV before its inverters were widened.
+
+Front end shared with the converter
+-----------------------------------
+
+The th bench carried 100 fF on each hold node and on eqb for top-level wiring that outifa_adc no
+longer has since the array was drawn, so the T/H rows and the model's T/H inputs were taken on
+loads the converter does not have. The bias, T/H, ladder, array, latches and the top level's
+wiring estimates are now one generated subcircuit, outifa_front, which outifa_adc instantiates
+with the clock generator and the encoder, and the th and overdrive benches with the clock
+generator. The clock generator stays at the top, where the ramps read the current of its devices.
+The converter's flattened netlist, every device with its nodes and values and the front end's
+level taken out of the instance names, is the same 2,907 lines before and after.
+
+On the new T/H the converter's loads raise the bandwidth by 16 to 20 MHz, and move HD3 and the
+residue both ways (``signoff sim signoff/outifa.toml th --corner C --samples 0``, 2026-12-22, the
+former loads put back in a copy of the bench):
+
+.. list-table:: th bench on the converter's loads against the former ones
+   :header-rows: 1
+
+   * - Corner
+     - HD3
+     - Residue
+     - Bandwidth
+   * - tt
+     - -45.00 against -45.21 dBc
+     - 3.55 against 3.41 mV
+     - 578 against 562 MHz
+   * - ss_hot (20 fF kick capacitor)
+     - -37.99 against -38.06 dBc
+     - 4.66 against 4.73 mV
+     - 474 against 453 MHz
+   * - ss_cold
+     - -47.96 dBc, against a record that th_post refused
+     - 2.59 against 2.33 mV
+     - 478 against 458 MHz
+
+With the former loads at ss_cold the held tone came out 0.0022 of a bin off its bin, and
+th_post refused the record as not coherent. These three runs took 486 s, 468 s and 451 s of CPU.
+On the same front end the overdrive bench gives a shift of 8.33 mV at ss_hot against the 7.55 mV
+of the CI run of commit 52d1dbe (``signoff sim signoff/outifa.toml overdrive --corner ss_hot
+--samples 0``, 2026-12-22, 277 s of CPU).
+
+Decision against the next sample at ss_cold
+-------------------------------------------
+
+At ss_cold the track-and-hold reopens 342 ps after the strobe, while a latch given 1 mV takes
+longer than that to decide, so the next sample reaches the preamp outputs during regeneration.
+The overdrive bench, run with ``next=1``, finds threshold 31 from the preamp output at the strobe
+(-12.34 mV at ss_cold), holds a sample 1 mV above it, and moves the input 50 ps after that
+sample's strobe to the same level, to +0.4085 V or to -0.4085 V. All three read the sample as
+above the threshold, and the latch core reaches half the supply 577 ps, 571 ps and 578 ps after
+the strobe (``signoff sim signoff/outifa.toml overdrive --corner ss_cold --samples 0 --at
+next=1`` on the deck of commit 8a0ce79, 2026-12-22, 639 s of CPU). The decision does not depend on the next sample there, and
+no row is added for it.
 
 Overdrive recovery with the drawn array
 ---------------------------------------

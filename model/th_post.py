@@ -1,6 +1,5 @@
 import argparse
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -52,7 +51,7 @@ def analyse(samples, length, signal_bin):
     return {"hd2_dbc": tone.hd2_dbc, "hd3_dbc": tone.hd3_dbc, "sndr_th_db": tone.sndr_db}
 
 
-# Terminal pairs whose peak voltage counts as stress, by model. Wiring estimates are not devices.
+# Terminals of each model, and the pairs whose peak voltage counts as stress. Wiring estimates are not devices.
 TERMINALS = {"sg13_lv_nmos": ("d", "g", "s", "b"), "sg13_lv_pmos": ("d", "g", "s", "b"), "cap_cmim": ("plus", "minus")}
 PAIRS = {"sg13_lv_nmos": (("g", "s"), ("g", "d"), ("d", "s")),
          "sg13_lv_pmos": (("g", "s"), ("g", "d"), ("d", "s")),
