@@ -3,7 +3,7 @@
 .subckt outifa_th avdd avss inp inn vhp vhn phi phib
 
 * hold-side phases
-XLAP phi_b phi avdd avdd sg13_lv_pmos w=2u l=0.13u $ loads phi_b so that the fall of phi kicks it less
+XLAP phi_b phi avdd avdd sg13_lv_pmos w=2u l=0.13u $ drives the wider xlbp and xlbn
 XLAN phi_b phi avss avss sg13_lv_nmos w=1u l=0.13u $ ratio of xlap
 XLBP phi_late phi_b avdd avdd sg13_lv_pmos w=4u l=0.13u $ holds phi_late against the gates of xrp2 and xrn2
 XLBN phi_late phi_b avss avss sg13_lv_nmos w=2u l=0.13u $ a minimum device let phi_late dip 0.13 V below avss at ff_cold
