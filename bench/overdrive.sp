@@ -25,7 +25,7 @@ rclk clksrc clk 50
 
 * input: overdrive over the samples held at 3.6, 11.6 and 19.6 ns, near the threshold over 7.6 and 15.6 ns;
 * the strobe at 17.45 ns decides the sample of 15.6 ns
-* In the decision runs the input moves to the level after once, 50 ps after that strobe.
+* In the decision runs the input moves to the level after once at 17.5 ns, within that sample's hold at every corner.
 vnear near 0 {near}
 vswing swung near pulse(0 {swing} 1.5n 50p 50p 3.9n 8n)
 vafter diff swung pwl(0 0 17.5n 0 17.55n {after})

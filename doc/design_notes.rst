@@ -392,7 +392,7 @@ generator. The clock generator stays at the top, where the ramps read the curren
 The converter's flattened netlist, every device with its nodes and values and the front end's
 level taken out of the instance names, is the same 2,907 lines before and after.
 
-On the new T/H the converter's loads raise the bandwidth by 16 to 20 MHz, and move HD3 and the
+On the new T/H the converter's loads raise the bandwidth by 16 to 21 MHz, and move HD3 and the
 residue both ways (``signoff sim signoff/outifa.toml th --corner C --samples 0``, 2026-12-22, the
 former loads put back in a copy of the bench):
 
@@ -418,9 +418,10 @@ former loads put back in a copy of the bench):
 
 With the former loads at ss_cold the held tone came out 0.0022 of a bin off its bin, and
 th_post refused the record as not coherent. These three runs took 486 s, 468 s and 451 s of CPU.
-On the same front end the overdrive bench gives a shift of 8.33 mV at ss_hot against the 7.55 mV
-of the CI run of commit 52d1dbe (``signoff sim signoff/outifa.toml overdrive --corner ss_hot
---samples 0``, 2026-12-22, 277 s of CPU).
+On the same front end the overdrive bench gives a shift of 0.45 mV at tt, 8.33 mV at ss_hot,
+2.89 mV at ss_cold and 0.17 mV at ff_cold, against 0.41, 7.55, 2.54 and 0.15 mV in the CI run of
+commit 52d1dbe (``signoff sim signoff/outifa.toml overdrive --corner C --samples 0``, 2026-12-22,
+277 to 321 s of CPU a corner).
 
 Decision against the next sample at ss_cold
 -------------------------------------------
@@ -428,11 +429,12 @@ Decision against the next sample at ss_cold
 At ss_cold the track-and-hold reopens 342 ps after the strobe, while a latch given 1 mV takes
 longer than that to decide, so the next sample reaches the preamp outputs during regeneration.
 The overdrive bench, run with ``next=1``, finds threshold 31 from the preamp output at the strobe
-(-12.34 mV at ss_cold), holds a sample 1 mV above it, and moves the input 50 ps after that
-sample's strobe to the same level, to +0.4085 V or to -0.4085 V. All three read the sample as
-above the threshold, and the latch core reaches half the supply 577 ps, 571 ps and 578 ps after
-the strobe (``signoff sim signoff/outifa.toml overdrive --corner ss_cold --samples 0 --at
-next=1`` on the deck of commit 8a0ce79, 2026-12-22, 639 s of CPU). The decision does not depend on the next sample there, and
+(-12.34 mV at ss_cold) and holds a sample 1 mV above it. During that sample's hold, 0.35 ns before
+its strobe at ss_cold, the input moves to the same level, to +0.4085 V or to -0.4085 V, which the
+track-and-hold takes up as it reopens. All three read the sample as above the threshold, and the
+latch core reaches half the supply 577 ps, 571 ps and 578 ps after the strobe (``signoff sim
+signoff/outifa.toml overdrive --corner ss_cold --samples 0 --at next=1`` on the deck of commit
+8a0ce79, 2026-12-22, 639 s of CPU). The decision does not depend on the next sample there, and
 no row is added for it.
 
 Overdrive recovery with the drawn array
