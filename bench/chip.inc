@@ -13,8 +13,9 @@
 * its peak), so the operating point starts with gmin stepping, which it needed anyway.
 .options reltol=1e-3 klu noopiter
 
-* supply, mode, reset
+* supplies, mode, reset
 vavdd avdd 0 {vdd}
+vcvdd cvdd 0 {vdd}
 vmode mode 0 {mode*vdd}
 vrst rstsrc 0 pwl(0 0 {trst} 0 {trst + 50p} {vdd})
 rrst rstsrc rst_n 50
@@ -28,4 +29,4 @@ rreft reftsrc reft 50
 vrefb refbsrc 0 0.6
 rrefb refbsrc refb 50
 
-xdut avdd 0 inp inn reft refb clk mode rst_n code0 code1 code2 code3 code4 code5 dclk outifa_adc
+xdut avdd cvdd 0 inp inn reft refb clk mode rst_n code0 code1 code2 code3 code4 code5 dclk outifa_adc

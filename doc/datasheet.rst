@@ -39,7 +39,11 @@ Ports
    * - avdd, avss
      - supply
      - 1.2 V nominal
-     - every analog block and the clock generator
+     - every analog block but the clock generator
+   * - cvdd
+     - supply
+     - 1.2 V nominal, with avdd
+     - clock generator, returned through avss
    * - inp, inn
      - in
      - 0.6 to 1.0 V

@@ -135,8 +135,9 @@ def adc():
     lines = [BANNER.format(name="outifa_adc"),
              *(f".include {name}.spice" for name in ("outifa_front", "outifa_clkgen", "outifa_encoder")), "",
              "* the front end and its wiring are shared with the track-and-hold bench",
-             f".subckt outifa_adc avdd avss inp inn reft refb clk mode rst_n {codes} dclk", "",
-             "XCLK avdd avss clk mode strobe phi phib eqb dclk outifa_clkgen",
+             f".subckt outifa_adc avdd cvdd avss inp inn reft refb clk mode rst_n {codes} dclk", "",
+             "* the clock generator has a supply pin of its own, so that its share of the power can be read",
+             "XCLK cvdd avss clk mode strobe phi phib eqb dclk outifa_clkgen",
              f"XFRONT avdd avss inp inn reft refb mode phi phib eqb strobe dclk vhp vhn {bits} outifa_front",
              f"XENC avdd avss dclk rst_n {bits} {codes} outifa_encoder", "",
              ".ends outifa_adc", ""]
