@@ -60,18 +60,74 @@ def orient(device):
     return device
 
 
+def base(node):
+    """The net that a piece of wiring belongs to: Magic names the pieces of net n as n__*."""
+    return node.split("__", 1)[0]
+
+
+def reduce_wiring(lines, kept):
+    """Shorts the wiring resistance of every net but those kept, so that each other net becomes one
+    node under its own name. Resistors within a kept net stay as extracted; capacitors follow their
+    nodes, and those left across one node are dropped."""
+    def node(name):
+        return name if base(name) in kept else base(name)
+
+    reduced = []
+    stats = {"shorted": 0, "dropped_caps": 0}
+    for line in lines:
+        fields = line.split()
+        if not fields or line[0] in "*.+":
+            reduced.append(line)
+            continue
+        kind = line[0].lower()
+        if kind == "r":
+            if "0" in fields[1:3]:
+                # a floating net's tie to ground
+                reduced.append(" ".join([fields[0], node(fields[1]), node(fields[2]), *fields[3:]]))
+                continue
+            if base(fields[1]) != base(fields[2]):
+                raise ValueError(f"resistor {fields[0]} joins two nets, {fields[1]} and {fields[2]}")
+            if base(fields[1]) not in kept:
+                stats["shorted"] += 1
+                continue
+            reduced.append(line)
+        elif kind == "c":
+            first, second = node(fields[1]), node(fields[2])
+            if first == second:
+                stats["dropped_caps"] += 1
+                continue
+            reduced.append(" ".join([fields[0], first, second, *fields[3:]]))
+        elif kind == "x":
+            nets = fields[1:]
+            params = [i for i, item in enumerate(nets) if "=" in item]
+            model = (params[0] if params else len(nets)) - 1
+            mapped = [node(name) for name in nets[:model]]
+            if MOS.match(nets[model]):
+                # the bulk carries no current, so it goes to the net's own node
+                mapped[3] = base(mapped[3])
+            reduced.append(" ".join([fields[0], *mapped, *nets[model:]]))
+        else:
+            raise ValueError(f"unknown element in the extracted netlist: {line}")
+    return reduced, stats
+
+
 def key(device):
     fixed = tuple(sorted((k, v) for k, v in device["params"].items() if k not in SUMMED))
     return (device["model"].lower(), tuple(device["nets"]), fixed)
 
 
-def merge(text):
+def merge(text, kept=None):
     lines = logical_lines(text)
+    stats = {"mos_in": 0, "dropped": 0, "mos_out": 0, "cap_f": 0.0, "caps": 0, "resistors": 0}
+    if kept is not None:
+        lines, reduction = reduce_wiring(lines, kept)
+        stats.update(reduction)
     groups = {}
     order = []
-    stats = {"mos_in": 0, "dropped": 0, "mos_out": 0, "cap_f": 0.0, "caps": 0}
 
     for line in lines:
+        if line[:1] in "rR":
+            stats["resistors"] += 1
         if line[:1] in "cC":
             fields = line.split()
             if len(fields) >= 4:
@@ -82,7 +138,7 @@ def merge(text):
             order.append(line)
             continue
         stats["mos_in"] += 1
-        if len(set(device["nets"])) == 1:
+        if len({base(net) for net in device["nets"]}) == 1:
             stats["dropped"] += 1
             continue
         device = orient(device)
@@ -120,15 +176,20 @@ def main():
     parser = argparse.ArgumentParser(description="merge the parallel fingers of an extracted netlist")
     parser.add_argument("source", help="Magic's extracted netlist")
     parser.add_argument("target", help="merged netlist to write")
+    parser.add_argument("--keep", nargs="+", metavar="NET",
+                        help="nets whose wiring resistance stays; every other net's is shorted")
     args = parser.parse_args()
 
     with open(args.source) as handle:
-        text, stats = merge(handle.read())
+        text, stats = merge(handle.read(), None if args.keep is None else set(args.keep))
     with open(args.target, "w") as handle:
         handle.write(text)
 
     print(f"{args.target}: {stats['mos_in']} MOS in, {stats['dropped']} shorted dummies dropped, "
-          f"{stats['mos_out']} MOS out, {stats['caps']} capacitors of {stats['cap_f'] * 1e15:.1f} fF kept")
+          f"{stats['mos_out']} MOS out, {stats['caps']} capacitors of {stats['cap_f'] * 1e15:.1f} fF kept, "
+          f"{stats['resistors']} resistors kept")
+    if args.keep is not None:
+        print(f"{stats['shorted']} resistors shorted, {stats['dropped_caps']} capacitors within one node dropped")
 
 
 if __name__ == "__main__":

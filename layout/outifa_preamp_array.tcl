@@ -66,19 +66,24 @@ proc draw_tracks {ch kinds x1 x2} {
     }
 }
 
-# a terminal to its track: via1, a metal2 stub, via2
-proc drop {x yv ch net} {
+# a terminal to its track: via1, a metal2 stub, via2; a supply terminal takes a column of via1 cuts
+# reaching along its strip and two via2 cuts across its wide track, since single cuts of 9 ohm
+# each would drop about a millivolt under a tail
+proc drop {x yv ch net {reach 0}} {
     set ty [track_y $ch $net]
-    set lo [expr {min($yv, $ty) - 0.2}]
-    set hi [expr {max($yv, $ty) + 0.2}]
+    set wide [expr {$net in {avdd avss} ? 0.25 : 0.0}]
+    set v1 [expr {min($yv, $yv + $reach)}]
+    set v2 [expr {max($yv, $yv + $reach)}]
+    set lo [expr {min($v1, $ty - $wide) - 0.2}]
+    set hi [expr {max($v2, $ty + $wide) + 0.2}]
     if {$hi - $lo < 0.8} {
         set mid [expr {($lo + $hi) / 2.0}]
         set lo [expr {$mid - 0.4}]
         set hi [expr {$mid + 0.4}]
     }
-    square via1 $x $yv 0.1
+    rect via1 [expr {$x - 0.1}] [expr {$v1 - 0.1}] [expr {$x + 0.1}] [expr {$v2 + 0.1}]
     rect m2 [expr {$x - 0.1}] $lo [expr {$x + 0.1}] $hi
-    square via2 $x $ty 0.1
+    rect via2 [expr {$x - 0.1}] [expr {$ty - $wide - 0.1}] [expr {$x + 0.1}] [expr {$ty + $wide + 0.1}]
 }
 
 # metal4 line joining tracks at x
@@ -92,8 +97,9 @@ proc mos {kind x y w l d g s dch gch sch {gdir down} {sddir up}} {
     lassign [device $kind $x $y w $w l $l nf 1 m 1 guard 0 viasrc 0 viadrn 0 viagate 0] cx cy
     set off [expr {$l / 2.0 + 0.19}]
     set sd_y [expr {$sddir eq "up" ? $cy + $w / 2.0 - 0.25 : $cy - $w / 2.0 + 0.25}]
-    drop [expr {$cx - $off}] $sd_y $dch $d
-    drop [expr {$cx + $off}] $sd_y $sch $s
+    set reach [expr {$w < 4 ? 0.0 : ($sddir eq "up" ? -1.3 : 1.3)}]
+    drop [expr {$cx - $off}] $sd_y $dch $d [expr {$d in {avdd avss} ? $reach : 0.0}]
+    drop [expr {$cx + $off}] $sd_y $sch $s [expr {$s in {avdd avss} ? $reach : 0.0}]
     set pad [expr {$w / 2.0 + 0.22}]
     rect m1 [expr {$cx - 0.13}] [expr {$cy - $pad - 0.5}] [expr {$cx + 0.13}] [expr {$cy - $pad}]
     rect m1 [expr {$cx - 0.13}] [expr {$cy + $pad}] [expr {$cx + 0.13}] [expr {$cy + $pad + 0.5}]
@@ -235,6 +241,25 @@ trunk $x_midp [expr {[track_y ch4 midp] - 0.2}] [expr {[track_y ch6 midp] + 0.2}
 trunk $x_midn [expr {[track_y ch4 midn] - 0.2}] [expr {[track_y ch6 midn] + 0.2}] {ch4 midn ch5 midn ch6 midn}
 trunk $x_avdd [expr {[track_y ch4 avdd] - 0.2}] [expr {[track_y ch6 avdd] + 0.2}] {ch4 avdd ch6 avdd}
 trunk $x_avss [expr {[track_y ch1 avss] - 0.2}] [expr {[track_y ch2 avss] + 0.2}] {ch1 avss ch2 avss}
+
+# supply stacks from the slot rails up to the TopMetal2 straps; the cut arrays keep a slot's 0.2 mA
+# well under a millivolt
+proc stack {x1 x2 y1 y2 rails v1 v2} {
+    rect m4 $x1 $y1 $x2 $y2
+    foreach rail $rails { rect via3 [expr {$x1 + 0.1}] [expr {$rail - 0.3}] [expr {$x2 - 0.1}] [expr {$rail + 0.3}] }
+    rect m5 $x1 $v1 $x2 $v2
+    rect via4 [expr {$x1 + 0.1}] [expr {$v1 + 0.1}] [expr {$x2 - 0.1}] [expr {$v2 - 0.1}]
+    rect via5 [expr {$x1 + 0.1}] [expr {$v1 + 0.1}] [expr {$x2 - 0.1}] [expr {$v2 - 0.1}]
+    rect m6 [expr {$x1 - 0.25}] [expr {$v1 - 0.25}] [expr {$x2 + 0.25}] [expr {$v2 + 0.25}]
+    rect via6 [expr {$x1 - 0.15}] [expr {$v1 - 0.15}] [expr {$x2 + 0.15}] [expr {$v2 + 0.15}]
+}
+set low_rail [track_y ch1 avss]
+set high_rail [track_y ch2 avss]
+stack 22.3 25.3 [expr {$low_rail - 0.4}] [expr {$high_rail + 0.4}] [list $low_rail $high_rail] [expr {$low_rail + 0.6}] [expr {$high_rail - 0.6}]
+set rail [track_y ch4 avdd]
+stack 22.3 25.3 39.0 [expr {$rail + 0.4}] [list $rail] 39.4 [expr {$rail - 0.6}]
+set rail [track_y ch6 avdd]
+stack 22.3 25.3 94.0 [expr {$rail + 0.4}] [list $rail] 94.4 [expr {$rail - 0.6}]
 
 # averaging to the next slot
 load outifa_pa_avg
@@ -383,9 +408,23 @@ for {set j 0} {$j <= 64} {incr j} {
     label_at on$j m4 [expr {$slot * $pitch + $x_outn}] [expr {$height - 0.3}]
 }
 
-# supplies, input, bias and control on the left edge
+# supply straps on TopMetal2 along the whole array, the two avdd straps bridged every fourth slot;
+# each supply's pin sits on its strap at the middle of the array, where a feed sees the same worst
+# drop as one from both ends
+set x_right [expr {40 * $pitch}]
+foreach {y1 y2} {-1.0 27.0 31.0 61.0 75.0 105.0} {
+    rect m7 -$bias_w $y1 $x_right $y2
+}
+for {set slot 0} {$slot < 40} {incr slot 4} {
+    rect m7 [expr {$slot * $pitch + 2.0}] 60.0 [expr {$slot * $pitch + 8.0}] 76.0
+}
+set x_middle [expr {($x_right - $bias_w) / 2.0}]
+label_at avss m7 $x_middle 13.0
+label_at avdd m7 $x_middle 46.0
+
+# input, bias and control on the left edge
 set x_pin [expr {0.5 - $bias_w}]
-foreach {text ch net} {avdd ch4 avdd avss ch1 avss vhp ch0 vhp vhn ch0 vhn ibn ch0 ibn ibp ch3 ibp eqb ch3 eqb mode ch0 mode} {
+foreach {text ch net} {vhp ch0 vhp vhn ch0 vhn ibn ch0 ibn ibp ch3 ibp eqb ch3 eqb mode ch0 mode} {
     label_at $text m3 $x_pin [track_y $ch $net]
 }
 
