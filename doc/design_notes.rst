@@ -302,6 +302,38 @@ the track-and-hold, made the shift worse (5.9 mV at tt), because the preamps the
 track-and-hold that is still settling from the overdrive and saturate again. The output pair is
 still to be spaced apart in the layout, or the equaliser widened, so the row stands open.
 
+Supply drop along the drawn array
+---------------------------------
+
+The first drawing carried avdd and avss on two 0.8 um metal3 rails each along the 1,072 um array,
+with the pins and the bias diodes at the left end. An extraction with wiring resistance gave 34.5
+ohm from the avss pin to its farthest node and 48.7 ohm for avdd, and at ss_hot the far preamps
+lost about 90 mV of supply and their tails up to 44 mV of gate drive (array gain 2.39 against
+2.69 on the capacitance-only netlist). That netlist hid it, since no bench saw the wiring.
+
+The supplies now run on TopMetal2 straps along the whole array (avss 30 um wide, avdd two straps
+of 30 um bridged every fourth slot), with TopMetal1 under them over the slots. Each slot joins
+its rails to the straps through two metal4 pads with two rows of via3 cuts on every rail and a
+metal5 and TopMetal1 plate across the slot with via5 and via6 arrays. A supply terminal of a
+device takes a column of via1 cuts and two via2 cuts, because single cuts of 9 ohm each dropped
+about 0.5 mV under every tail finger. Each supply has one pin, on its strap at the middle of the
+array: Magic's resistance extraction feeds a net from one label, and a feed at the middle sees
+the same worst drop as one from both ends.
+
+Two intermediate drawings missed the new rows. With pins at both ends, the extraction took the
+left label alone and gave 7.2 mV of rail drop at ss_hot; a 3 um via stack a slot and a pin at the
+middle gave 3.8 mV, and stacks across the slot with multi-cut supply drops 2.9 mV at ss_hot and
+3.1 mV at ff_cold, the avss strap alone accounting for 0.7 mV from the middle to the ends
+(``signoff sim`` of ``array_dc`` with ``--samples 0`` on each drawing, 2026-12-21).
+
+The tail-current spread is read with the ladder and both inputs at 0.8 V. At the sweep's own
+operating point each pair's input sets its tail's drain voltage, and the tails' output
+conductance alone spreads the currents by about 1% with ideal supplies, whatever the grid.
+
+The array's configuration simulates the extraction with resistance, reduced by
+``layout/merge_extracted.py``: the wiring of avdd, avss, ibn and ibp is kept as extracted, every
+other net becomes one node, and the fingers that then share all their nets are merged.
+
 Model decks at the deck's own supply
 ------------------------------------
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 
 import argparse
+import fnmatch
 import re
 
 MOS = re.compile(r"^sg13_\w*[np]mos\w*$", re.IGNORECASE)
@@ -66,11 +67,14 @@ def base(node):
 
 
 def reduce_wiring(lines, kept):
-    """Shorts the wiring resistance of every net but those kept, so that each other net becomes one
-    node under its own name. Resistors within a kept net stay as extracted; capacitors follow their
+    """Shorts the wiring resistance of every net but those kept (names or patterns), so that each
+    other net becomes one node under its own name. Resistors within a kept net stay as extracted; capacitors follow their
     nodes, and those left across one node are dropped."""
+    def keeps(name):
+        return any(fnmatch.fnmatchcase(base(name), pattern) for pattern in kept)
+
     def node(name):
-        return name if base(name) in kept else base(name)
+        return name if keeps(name) else base(name)
 
     reduced = []
     stats = {"shorted": 0, "dropped_caps": 0}
@@ -87,7 +91,7 @@ def reduce_wiring(lines, kept):
                 continue
             if base(fields[1]) != base(fields[2]):
                 raise ValueError(f"resistor {fields[0]} joins two nets, {fields[1]} and {fields[2]}")
-            if base(fields[1]) not in kept:
+            if not keeps(fields[1]):
                 stats["shorted"] += 1
                 continue
             reduced.append(line)
@@ -177,7 +181,7 @@ def main():
     parser.add_argument("source", help="Magic's extracted netlist")
     parser.add_argument("target", help="merged netlist to write")
     parser.add_argument("--keep", nargs="+", metavar="NET",
-                        help="nets whose wiring resistance stays; every other net's is shorted")
+                        help="nets or name patterns whose wiring resistance stays; every other net's is shorted")
     args = parser.parse_args()
 
     with open(args.source) as handle:

@@ -242,24 +242,27 @@ trunk $x_midn [expr {[track_y ch4 midn] - 0.2}] [expr {[track_y ch6 midn] + 0.2}
 trunk $x_avdd [expr {[track_y ch4 avdd] - 0.2}] [expr {[track_y ch6 avdd] + 0.2}] {ch4 avdd ch6 avdd}
 trunk $x_avss [expr {[track_y ch1 avss] - 0.2}] [expr {[track_y ch2 avss] + 0.2}] {ch1 avss ch2 avss}
 
-# supply stacks from the slot rails up to the TopMetal2 straps; the cut arrays keep a slot's 0.2 mA
-# well under a millivolt
-proc stack {x1 x2 y1 y2 rails v1 v2} {
-    rect m4 $x1 $y1 $x2 $y2
-    foreach rail $rails { rect via3 [expr {$x1 + 0.1}] [expr {$rail - 0.3}] [expr {$x2 - 0.1}] [expr {$rail + 0.3}] }
-    rect m5 $x1 $v1 $x2 $v2
-    rect via4 [expr {$x1 + 0.1}] [expr {$v1 + 0.1}] [expr {$x2 - 0.1}] [expr {$v2 - 0.1}]
-    rect via5 [expr {$x1 + 0.1}] [expr {$v1 + 0.1}] [expr {$x2 - 0.1}] [expr {$v2 - 0.1}]
-    rect m6 [expr {$x1 - 0.25}] [expr {$v1 - 0.25}] [expr {$x2 + 0.25}] [expr {$v2 + 0.25}]
-    rect via6 [expr {$x1 - 0.15}] [expr {$v1 - 0.15}] [expr {$x2 + 0.15}] [expr {$v2 + 0.15}]
+# supply stacks from the slot rails up to the TopMetal2 straps: a metal4 pad at each end of the slot
+# takes via3 cuts from the rails, and a metal5 and TopMetal1 plate across the slot carries the via5
+# and via6 arrays, so that a slot's 0.2 mA drops well under a millivolt
+proc stack {y1 y2 rails v1 v2} {
+    foreach {x1 x2} {0.25 2.15 21.9 24.0} {
+        rect m4 $x1 $y1 $x2 $y2
+        foreach rail $rails { rect via3 [expr {$x1 + 0.1}] [expr {$rail - 0.35}] [expr {$x2 - 0.1}] [expr {$rail + 0.35}] }
+        rect via4 [expr {$x1 + 0.1}] [expr {$v1 + 0.1}] [expr {$x2 - 0.1}] [expr {$v2 - 0.1}]
+    }
+    rect m5 0.25 $v1 24.0 $v2
+    rect m6 1.0 [expr {$v1 - 0.25}] 24.3 [expr {$v2 + 0.25}]
+    rect via5 1.35 [expr {$v1 + 0.1}] 23.9 [expr {$v2 - 0.1}]
+    rect via6 1.1 [expr {$v1 - 0.15}] 24.2 [expr {$v2 + 0.15}]
 }
 set low_rail [track_y ch1 avss]
 set high_rail [track_y ch2 avss]
-stack 22.3 25.3 [expr {$low_rail - 0.4}] [expr {$high_rail + 0.4}] [list $low_rail $high_rail] [expr {$low_rail + 0.6}] [expr {$high_rail - 0.6}]
+stack [expr {$low_rail - 0.4}] [expr {$high_rail + 0.4}] [list $low_rail $high_rail] [expr {$low_rail + 0.6}] [expr {$high_rail - 0.6}]
 set rail [track_y ch4 avdd]
-stack 22.3 25.3 39.0 [expr {$rail + 0.4}] [list $rail] 39.4 [expr {$rail - 0.6}]
+stack 39.0 [expr {$rail + 0.4}] [list $rail] 39.4 [expr {$rail - 0.6}]
 set rail [track_y ch6 avdd]
-stack 22.3 25.3 94.0 [expr {$rail + 0.4}] [list $rail] 94.4 [expr {$rail - 0.6}]
+stack 94.0 [expr {$rail + 0.4}] [list $rail] 94.4 [expr {$rail - 0.6}]
 
 # averaging to the next slot
 load outifa_pa_avg
@@ -412,8 +415,13 @@ for {set j 0} {$j <= 64} {incr j} {
 # each supply's pin sits on its strap at the middle of the array, where a feed sees the same worst
 # drop as one from both ends
 set x_right [expr {40 * $pitch}]
-foreach {y1 y2} {-1.0 27.0 31.0 61.0 75.0 105.0} {
+foreach {y1 y2} {-3.0 27.0 31.0 61.0 75.0 105.0} {
     rect m7 -$bias_w $y1 $x_right $y2
+}
+# TopMetal1 under them over the slots, joined by every slot's via6 array; it keeps 1.64 um clear of
+# the capacitors' TopMetal1 in the slots and in the bias block
+foreach {y1 y2} {5.0 22.6 33.0 61.0 75.0 104.5} {
+    rect m6 1.0 $y1 [expr {$x_right - 1.0}] $y2
 }
 for {set slot 0} {$slot < 40} {incr slot 4} {
     rect m7 [expr {$slot * $pitch + 2.0}] 60.0 [expr {$slot * $pitch + 8.0}] 76.0

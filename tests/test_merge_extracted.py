@@ -81,3 +81,12 @@ def test_command_line_fails_on_a_missing_netlist(tmp_path):
     result = subprocess.run([sys.executable, "layout/merge_extracted.py", str(tmp_path / "none.spice"),
                              str(tmp_path / "out.spice")], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode != 0
+
+
+def test_patterns_keep_every_net_they_match():
+    text, stats = merge_extracted.merge(CASE.read_text(), kept={"avss", "avdd", "ibn", "t*l"})
+    resistors = sorted(line.split()[0] for line in text.splitlines() if line.startswith("R"))
+    assert resistors == ["Rw0", "Rw1", "Rw2", "Rw3", "Rw4", "Rw5", "Rw6", "Rw7"]
+    pair = [fields for fields in devices(text) if "l=0.5u" in fields]
+    assert len(pair) == 2
+    assert stats["shorted"] == 5
