@@ -330,9 +330,89 @@ The tail-current spread is read with the ladder and both inputs at 0.8 V. At the
 operating point each pair's input sets its tail's drain voltage, and the tails' output
 conductance alone spreads the currents by about 1% with ideal supplies, whatever the grid.
 
-The array's configuration simulates the extraction with resistance, reduced by
-``layout/merge_extracted.py``: the wiring of avdd, avss, ibn and ibp is kept as extracted, every
-other net becomes one node, and the fingers that then share all their nets are merged.
+The drawn array now gives, without mismatch (``signoff sim signoff/outifa_preamp_array.toml
+array_dc --corner C --samples 0``, 2026-12-22):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rail drop (mV)
+     - Tail spread (%)
+     - Largest DNL (LSB)
+     - Array gain
+   * - tt
+     - 2.34
+     - 0.36
+     - 0.028
+     - 3.22
+   * - ss_hot
+     - 2.40
+     - 0.30
+     - 0.124
+     - 2.65
+   * - ss_cold
+     - 1.71
+     - 0.31
+     - 0.018
+     - 3.16
+   * - ff_cold
+     - 2.55
+     - 0.42
+     - 0.060
+     - 3.40
+
+About half of each rail's share is the drop in the supply terminals' own cuts, the same in every
+slot, and the rest grows from the middle of the array to its ends. The new straps and plates add
+about 5 fF to each preamp output and about 90 fF to each hold node (capacitance-only netlist),
+most of it to avss.
+
+Resistance-extracted netlist for the DC benches
+-----------------------------------------------
+
+Magic's resistance extraction of the array holds 22,500 resistors and 1,226 MOS fingers, whose
+DC sweep took 94 s of ngspice CPU at ss_hot (KLU), against about 14 s for the capacitance-only
+netlist. ``layout/merge_extracted.py --keep`` shorts the wiring of the nets that carry no DC
+current (the inputs, taps, references, mode and equaliser nets), keeps that of the supplies, the
+bias lines and every signal net, and merges the fingers that then share all their nets: 986 MOS
+and 21,000 resistors, 34 s. Shorting the signal nets as well (704 MOS, 14 s) lowered the DC
+sweep's figures by too much, through the source and output wiring:
+
+.. list-table:: ``array_dc`` at ss_hot, no mismatch, each netlist of the same drawing (2026-12-22)
+   :header-rows: 1
+
+   * - Netlist
+     - Largest DNL (LSB)
+     - Array gain
+     - Rail drop (mV)
+     - Tail spread (%)
+   * - Resistance extraction, whole
+     - 0.12438
+     - 2.6467
+     - 2.4022
+     - 0.30275
+   * - Gate-only nets shorted (used)
+     - 0.12436
+     - 2.6470
+     - 2.4022
+     - 0.30273
+   * - Every net but supplies and bias shorted
+     - 0.11933
+     - 2.6863
+     - 2.4042
+     - 0.30413
+
+Keeping only the output nets' wiring (0.1179 LSB, gain 2.663) or only that of the tails, load
+midpoints and averaging nets (0.1259 LSB, 2.672) did not close the gap either. With 10 mismatch
+samples a corner on the netlist used, the largest DNL is 0.173 LSB at tt, 0.305 at ss_hot, 0.188
+at ss_cold and 0.175 at ff_cold (``signoff sim ... array_dc --corner C --samples 10 -j 3``,
+2026-12-22). Those 44 runs took 41 CPU-minutes on the loaded machine, one ``signoff sim`` a
+corner, about 50 s a run with the netlist check that each call repeats.
+
+The full-chip benches keep the capacitance-only netlist. ``dc_fast`` at ss_hot without mismatch
+gives a largest DNL of 0.1156 LSB on it and 0.1244 LSB with the resistance-extracted netlist in
+its place, 0.009 LSB apart (array gain 2.693 and 2.647, output common mode 0.676 and 0.668 V;
+``signoff sim`` on a copy of the configuration, 2026-12-22).
 
 Model decks at the deck's own supply
 ------------------------------------
