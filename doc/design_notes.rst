@@ -371,7 +371,7 @@ Resistance-extracted netlist for the DC benches
 -----------------------------------------------
 
 Magic's resistance extraction of the array holds 22,500 resistors and 1,226 MOS fingers, whose
-DC sweep took 94 s of ngspice CPU at ss_hot (KLU), against about 14 s for the capacitance-only
+DC sweep took 94 s of ngspice CPU at ss_hot (KLU), against 6.6 s for the capacitance-only
 netlist. ``layout/merge_extracted.py --keep`` shorts the wiring of the nets that carry no DC
 current (the inputs, taps, references, mode and equaliser nets), keeps that of the supplies, the
 bias lines and every signal net, and merges the fingers that then share all their nets: 986 MOS
@@ -407,7 +407,8 @@ midpoints and averaging nets (0.1259 LSB, 2.672) did not close the gap either. W
 samples a corner on the netlist used, the largest DNL is 0.173 LSB at tt, 0.305 at ss_hot, 0.188
 at ss_cold and 0.175 at ff_cold (``signoff sim ... array_dc --corner C --samples 10 -j 3``,
 2026-12-22). Those 44 runs took 41 CPU-minutes on the loaded machine, one ``signoff sim`` a
-corner, about 50 s a run with the netlist check that each call repeats.
+corner, about 50 s a run with the netlist check that each call repeats, so the array's
+configuration grows from about 13 to about 45 core-minutes.
 
 The full-chip benches keep the capacitance-only netlist. ``dc_fast`` at ss_hot without mismatch
 gives a largest DNL of 0.1156 LSB on it and 0.1244 LSB with the resistance-extracted netlist in
