@@ -1,18 +1,14 @@
 import argparse
-import math
 import re
 import sys
 from pathlib import Path
 
+from layout.merge_extracted import base, logical_lines, value
 from model import records
 
 # the tails of the preamps at odd positions; the end dummies' inputs are tied apart from the ladder
 TAIL = re.compile(r"^xp(\d*[13579])_tail[ab]$")
 PREAMPS = 32
-
-
-def base(node):
-    return node.split("__", 1)[0]
 
 
 def read_raw(path):
@@ -43,16 +39,6 @@ def read_raw(path):
     return voltages
 
 
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
 def subcircuit(netlist, cell):
     """Ports, resistors and MOS devices of one subcircuit."""
     ports, resistors, devices = None, [], []
@@ -68,24 +54,15 @@ def subcircuit(netlist, cell):
         if fields[0] == ".ends":
             break
         if fields[0][0] == "r":
-            resistors.append((fields[1], fields[2], spice_value(fields[3])))
+            resistors.append((fields[1], fields[2], value(fields[3])))
         elif fields[0][0] == "x" and len(fields) > 5 and re.match(r"sg13_\w*[np]mos", fields[5]):
             params = dict(item.split("=", 1) for item in fields[6:] if "=" in item)
-            devices.append({"name": fields[0], "nets": fields[1:5], "model": fields[5],
-                            "w": spice_value(params.get("w", "0"))})
+            if "w" not in params:
+                raise records.RecordError(f"{netlist}: {fields[0]} has no width")
+            devices.append({"name": fields[0], "nets": fields[1:5], "model": fields[5], "w": value(params["w"])})
     if ports is None:
         raise records.RecordError(f"{netlist}: no subcircuit {cell}")
     return ports, resistors, devices
-
-
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-
-
-def spice_value(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.lower())
-    if not match:
-        raise records.RecordError(f"not a number: {text}")
-    return float(match.group(1)) * SCALE.get(match.group(2) or "", 1.0)
 
 
 def instance_nets(deck, instance, ports):
@@ -165,7 +142,7 @@ def main(argv=None):
         nets = instance_nets(folder / "run.sp", arguments.instance, ports)
         found = figures(read_raw(folder / "op.raw"), ports, resistors, devices, nets, arguments.instance)
         records.print_figures(found)
-    except (records.RecordError, KeyError, OSError) as error:
+    except (records.RecordError, KeyError, OSError, ValueError) as error:
         return records.fail("supply_post", error)
     return 0
 
