@@ -313,8 +313,8 @@ lost about 90 mV of supply and their tails up to 44 mV of gate drive (array gain
 
 The supplies now run on TopMetal2 straps along the whole array (avss 30 um wide, avdd two straps
 of 30 um bridged every fourth slot), with TopMetal1 under them over the slots. Each slot joins
-its rails to the straps through two metal4 pads with two rows of via3 cuts on every rail and a
-metal5 and TopMetal1 plate across the slot with via5 and via6 arrays. A supply terminal of a
+its rails to the straps through a metal4 and metal5 pad at each end, with two rows of via3 cuts
+on every rail and via4 and via5 arrays, and a TopMetal1 plate across the slot with a via6 array. A supply terminal of a
 device takes a column of via1 cuts and two via2 cuts, because single cuts of 9 ohm each dropped
 about 0.5 mV under every tail finger. Each supply has one pin, on its strap at the middle of the
 array: Magic's resistance extraction feeds a net from one label, and a feed at the middle sees
@@ -342,30 +342,32 @@ array_dc --corner C --samples 0``, 2026-12-22):
      - Largest DNL (LSB)
      - Array gain
    * - tt
-     - 2.34
+     - 2.36
      - 0.36
      - 0.028
      - 3.22
    * - ss_hot
-     - 2.40
+     - 2.43
      - 0.30
      - 0.124
      - 2.65
    * - ss_cold
-     - 1.71
+     - 1.72
      - 0.31
      - 0.018
      - 3.16
    * - ff_cold
-     - 2.55
+     - 2.58
      - 0.42
      - 0.060
      - 3.40
 
 About half of each rail's share is the drop in the supply terminals' own cuts, the same in every
-slot, and the rest grows from the middle of the array to its ends. The new straps and plates add
-about 5 fF to each preamp output and about 90 fF to each hold node (capacitance-only netlist),
-most of it to avss.
+slot, and the rest grows from the middle of the array to its ends. The straps add about 6 fF to
+each preamp output and about 100 fF to each hold node (capacitance-only netlist), most of it to
+avss. The overdrive shift at ss_hot grew from 7.55 to 8.87 mV with metal5 plates across the
+slots and is 8.72 mV with metal5 kept to the pads (``signoff sim signoff/outifa.toml overdrive
+--corner ss_hot``, 2026-12-22).
 
 Resistance-extracted netlist for the DC benches
 -----------------------------------------------
@@ -378,7 +380,7 @@ bias lines and every signal net, and merges the fingers that then share all thei
 and 21,000 resistors, 34 s. Shorting the signal nets as well (704 MOS, 14 s) lowered the DC
 sweep's figures by too much, through the source and output wiring:
 
-.. list-table:: ``array_dc`` at ss_hot, no mismatch, each netlist of the same drawing (2026-12-22)
+.. list-table:: ``array_dc`` at ss_hot, no mismatch, each netlist of the drawing with metal5 plates across the slots (2026-12-22)
    :header-rows: 1
 
    * - Netlist
@@ -404,7 +406,7 @@ sweep's figures by too much, through the source and output wiring:
 
 Keeping only the output nets' wiring (0.1179 LSB, gain 2.663) or only that of the tails, load
 midpoints and averaging nets (0.1259 LSB, 2.672) did not close the gap either. With 10 mismatch
-samples a corner on the netlist used, the largest DNL is 0.173 LSB at tt, 0.305 at ss_hot, 0.188
+samples a corner on the netlist used (same drawing), the largest DNL is 0.173 LSB at tt, 0.305 at ss_hot, 0.188
 at ss_cold and 0.175 at ff_cold (``signoff sim ... array_dc --corner C --samples 10 -j 3``,
 2026-12-22). Those 44 runs took 41 CPU-minutes on the loaded machine, one ``signoff sim`` a
 corner, about 50 s a run with the netlist check that each call repeats, so the array's

@@ -242,18 +242,19 @@ trunk $x_midn [expr {[track_y ch4 midn] - 0.2}] [expr {[track_y ch6 midn] + 0.2}
 trunk $x_avdd [expr {[track_y ch4 avdd] - 0.2}] [expr {[track_y ch6 avdd] + 0.2}] {ch4 avdd ch6 avdd}
 trunk $x_avss [expr {[track_y ch1 avss] - 0.2}] [expr {[track_y ch2 avss] + 0.2}] {ch1 avss ch2 avss}
 
-# supply stacks from the slot rails up to the TopMetal2 straps: a metal4 pad at each end of the slot
-# takes via3 cuts from the rails, and a metal5 and TopMetal1 plate across the slot carries the via5
-# and via6 arrays, so that a slot's 0.2 mA drops well under a millivolt
+# supply stacks from the slot rails up to the TopMetal2 straps: a metal4 and metal5 pad at each end
+# of the slot takes via3 cuts from the rails and via4 and via5 arrays up to a TopMetal1 plate across
+# the slot, whose via6 array reaches the strap, so that a slot's 0.2 mA drops well under a
+# millivolt; metal5 stays off the middle of the slot, where it would load the output tracks
 proc stack {y1 y2 rails v1 v2} {
-    foreach {x1 x2} {0.25 2.15 21.9 24.0} {
+    foreach {x1 x2 c1 c2} {0.25 2.15 1.35 2.05 21.9 24.0 22.0 23.9} {
         rect m4 $x1 $y1 $x2 $y2
         foreach rail $rails { rect via3 [expr {$x1 + 0.1}] [expr {$rail - 0.35}] [expr {$x2 - 0.1}] [expr {$rail + 0.35}] }
         rect via4 [expr {$x1 + 0.1}] [expr {$v1 + 0.1}] [expr {$x2 - 0.1}] [expr {$v2 - 0.1}]
+        rect m5 $x1 $v1 $x2 $v2
+        rect via5 $c1 [expr {$v1 + 0.1}] $c2 [expr {$v2 - 0.1}]
     }
-    rect m5 0.25 $v1 24.0 $v2
     rect m6 1.0 [expr {$v1 - 0.25}] 24.3 [expr {$v2 + 0.25}]
-    rect via5 1.35 [expr {$v1 + 0.1}] 23.9 [expr {$v2 - 0.1}]
     rect via6 1.1 [expr {$v1 - 0.15}] 24.2 [expr {$v2 + 0.15}]
 }
 set low_rail [track_y ch1 avss]
