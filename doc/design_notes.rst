@@ -450,6 +450,121 @@ the track-and-hold, made the shift worse (5.9 mV at tt), because the preamps the
 track-and-hold that is still settling from the overdrive and saturate again. The output pair is
 still to be spaced apart in the layout, or the equaliser widened, so the row stands open.
 
+Supply drop along the drawn array
+---------------------------------
+
+The first drawing carried avdd and avss on two 0.8 um metal3 rails each along the 1,072 um array,
+with the pins and the bias diodes at the left end. An extraction with wiring resistance gave 34.5
+ohm from the avss pin to its farthest node and 48.7 ohm for avdd, and at ss_hot the far preamps
+lost about 90 mV of supply and their tails up to 44 mV of gate drive (array gain 2.39 against
+2.69 on the capacitance-only netlist). That netlist hid it, since no bench saw the wiring.
+
+The supplies now run on TopMetal2 straps along the whole array (avss 30 um wide, avdd two straps
+of 30 um bridged every fourth slot), with TopMetal1 under them over the slots. Each slot joins
+its rails to the straps through a metal4 and metal5 pad at each end, with two rows of via3 cuts
+on every rail and via4 and via5 arrays, and a TopMetal1 plate across the slot with a via6 array. A supply terminal of a
+device takes a column of via1 cuts and two via2 cuts, because single cuts of 9 ohm each dropped
+about 0.5 mV under every tail finger. Each supply has one pin, on its strap at the middle of the
+array: Magic's resistance extraction feeds a net from one label, and a feed at the middle sees
+the same worst drop as one from both ends.
+
+Two intermediate drawings missed the new rows. With pins at both ends, the extraction took the
+left label alone and gave 7.2 mV of rail drop at ss_hot; a 3 um via stack a slot and a pin at the
+middle gave 3.8 mV, and stacks across the slot with multi-cut supply drops 2.9 mV at ss_hot and
+3.1 mV at ff_cold, the avss strap alone accounting for 0.7 mV from the middle to the ends
+(``signoff sim`` of ``array_dc`` with ``--samples 0`` on each drawing, 2026-12-21).
+
+The tail-current spread is read with the ladder and both inputs at 0.8 V. At the sweep's own
+operating point each pair's input sets its tail's drain voltage, and the tails' output
+conductance alone spreads the currents by about 1% with ideal supplies, whatever the grid.
+
+The drawn array now gives, without mismatch (``signoff sim signoff/outifa_preamp_array.toml
+array_dc --corner C --samples 0``, 2026-12-22):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rail drop (mV)
+     - Tail spread (%)
+     - Largest DNL (LSB)
+     - Array gain
+   * - tt
+     - 2.36
+     - 0.36
+     - 0.028
+     - 3.22
+   * - ss_hot
+     - 2.43
+     - 0.30
+     - 0.124
+     - 2.65
+   * - ss_cold
+     - 1.72
+     - 0.31
+     - 0.018
+     - 3.16
+   * - ff_cold
+     - 2.58
+     - 0.42
+     - 0.060
+     - 3.40
+
+About half of each rail's share is the drop in the supply terminals' own cuts, the same in every
+slot, and the rest grows from the middle of the array to its ends. The straps add about 6 fF to
+each preamp output and about 100 fF to each hold node (capacitance-only netlist), most of it to
+avss. The overdrive shift at ss_hot grew from 7.55 to 8.87 mV with metal5 plates across the
+slots and is 8.72 mV with metal5 kept to the pads (``signoff sim signoff/outifa.toml overdrive
+--corner ss_hot``, 2026-12-22).
+
+Resistance-extracted netlist for the DC benches
+-----------------------------------------------
+
+Magic's resistance extraction of the array holds 22,500 resistors and 1,226 MOS fingers, whose
+DC sweep took 94 s of ngspice CPU at ss_hot (KLU), against 6.6 s for the capacitance-only
+netlist. ``layout/merge_extracted.py --keep`` shorts the wiring of the nets that carry no DC
+current (the inputs, taps, references, mode and equaliser nets), keeps that of the supplies, the
+bias lines and every signal net, and merges the fingers that then share all their nets: 986 MOS
+and 21,000 resistors, 34 s. Shorting the signal nets as well (704 MOS, 14 s) lowered the DC
+sweep's figures by too much, through the source and output wiring:
+
+.. list-table:: ``array_dc`` at ss_hot, no mismatch, each netlist of the drawing with metal5 plates across the slots (2026-12-22)
+   :header-rows: 1
+
+   * - Netlist
+     - Largest DNL (LSB)
+     - Array gain
+     - Rail drop (mV)
+     - Tail spread (%)
+   * - Resistance extraction, whole
+     - 0.12438
+     - 2.6467
+     - 2.4022
+     - 0.30275
+   * - Gate-only nets shorted (used)
+     - 0.12436
+     - 2.6470
+     - 2.4022
+     - 0.30273
+   * - Every net but supplies and bias shorted
+     - 0.11933
+     - 2.6863
+     - 2.4042
+     - 0.30413
+
+Keeping only the output nets' wiring (0.1179 LSB, gain 2.663) or only that of the tails, load
+midpoints and averaging nets (0.1259 LSB, 2.672) did not close the gap either. With 10 mismatch
+samples a corner on the netlist used (same drawing), the largest DNL is 0.173 LSB at tt, 0.305 at ss_hot, 0.188
+at ss_cold and 0.175 at ff_cold (``signoff sim ... array_dc --corner C --samples 10 -j 3``,
+2026-12-22). Those 44 runs took 41 CPU-minutes on the loaded machine, one ``signoff sim`` a
+corner, about 50 s a run with the netlist check that each call repeats, so the array's
+configuration grows from about 13 to about 45 core-minutes.
+
+The full-chip benches keep the capacitance-only netlist. ``dc_fast`` at ss_hot without mismatch
+gives a largest DNL of 0.1156 LSB on it and 0.1244 LSB with the resistance-extracted netlist in
+its place, 0.009 LSB apart (array gain 2.693 and 2.647, output common mode 0.676 and 0.668 V;
+``signoff sim`` on a copy of the configuration, 2026-12-22).
+
 Model decks at the deck's own supply
 ------------------------------------
 
