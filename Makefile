@@ -19,7 +19,7 @@ build/rtl/outifa_encoder.vvp: $(RTL)
 
 # The layout is redrawn when the hash of its sources or of the kit's Magic set-up changes, rather than
 # by date, so that a patched copy of the script never meets an older GDS whatever the copy did to the
-# files' times. A layout that did not match leaves no netlist and is drawn again on the next call.
+# files' times. A layout that did not match leaves no netlists and is drawn again on the next call.
 LAYOUT_SOURCES = layout/outifa_preamp_array.tcl layout/extblock.py layout/merge_extracted.py \
 	signoff/outifa_preamp_array.toml spice/outifa_preamp_array.spice spice/outifa_preamp.spice
 KIT_MAGIC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic
@@ -27,7 +27,7 @@ KIT_MAGIC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic
 layout:
 	@mkdir -p build/layout
 	@stamp=$$( (cat $(LAYOUT_SOURCES); find $(KIT_MAGIC) -type f | sort | xargs cat) | sha256sum | cut -d ' ' -f 1); \
-	if [ -f build/layout/outifa_preamp_array.merged.spice ] && [ "$$(cat build/layout/sources.sha256 2>/dev/null)" = "$$stamp" ]; then \
+	if [ -f build/layout/outifa_preamp_array.merged.spice ] && [ -f build/layout/outifa_preamp_array.rc.spice ] && [ "$$(cat build/layout/sources.sha256 2>/dev/null)" = "$$stamp" ]; then \
 		echo "layout: build/layout is up to date with its sources and the kit"; \
 	else \
 		rm -f build/layout/sources.sha256 && $(MAKE) --no-print-directory draw && echo "$$stamp" > build/layout/sources.sha256; \
@@ -50,6 +50,16 @@ draw:
 		$(or $(PYTHON_EXE),python3) layout/merge_extracted.py build/layout/magic/outifa_preamp_array.spice \
 			build/layout/outifa_preamp_array.merged.spice; \
 	else tail -n 1 build/layout/extract.log; fi
+	# the array's own configuration simulates the wiring's resistance: a second extraction with
+	# parasitics = "rc", in which the nets that carry no DC current (inputs, taps, mode, equaliser)
+	# become one node each while supply, bias and signal nets keep their wiring
+	rm -f build/layout/rc/outifa_preamp_array.spice build/layout/outifa_preamp_array.rc.spice
+	sed 's/^extracted *=.*/parasitics = "rc"/' signoff/outifa_preamp_array.toml > build/layout/outifa_preamp_array.rc.toml
+	if signoff extract build/layout/outifa_preamp_array.rc.toml outifa_preamp_array \
+		--out build/layout/extract_rc --to build/layout/rc > build/layout/extract_rc.log 2>&1; then \
+		$(or $(PYTHON_EXE),python3) layout/merge_extracted.py build/layout/rc/outifa_preamp_array.spice \
+			build/layout/outifa_preamp_array.rc.spice --keep avdd avss ibn ibp 'xp*' 'op*' 'on*' 'ap*' 'an*'; \
+	else tail -n 1 build/layout/extract_rc.log; fi
 
 netlists: $(PYTHON)
 	$(PYTHON) spice/generate.py spice

@@ -12,6 +12,9 @@ CONFIGS = ("outifa", "outifa_preamp_array")
 HEADER = "| Row | Limit | Worst | Unit | Where | Netlist | Status |"
 DRAWN = "outifa_preamp_array"
 PARASITICS = {"c": "C", "rc": "RC"}
+# the project's own merged netlists, by what their wiring holds
+EXTRACTED = {"build/layout/outifa_preamp_array.merged.spice": "C",
+             "build/layout/outifa_preamp_array.rc.spice": "RC"}
 LOGIC = {"encoder_bench": "RTL in Icarus", "encoder_flow": "routed encoder, stock flow"}
 INCLUDE = re.compile(r"^\.include\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 
@@ -37,12 +40,14 @@ def deck_cells(deck, seen=None):
 
 
 def drawn_parasitics(data):
-    for cell in data["cell"]:
-        if cell.get("name") == DRAWN and cell.get("layout"):
-            return PARASITICS[cell.get("parasitics", "c")]
     library = data.get("library", {})
-    if DRAWN in library.get("cells", []) and library.get("layout"):
-        return PARASITICS[library.get("parasitics", "c")]
+    for entry in [*(cell for cell in data["cell"] if cell.get("name") == DRAWN), library]:
+        if entry is library and DRAWN not in library.get("cells", []):
+            continue
+        if entry.get("layout"):
+            if entry.get("extracted"):
+                return EXTRACTED[entry["extracted"]]
+            return PARASITICS[entry.get("parasitics", "c")]
     return None
 
 

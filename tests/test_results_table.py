@@ -8,7 +8,8 @@ from model import results_table
     ("outifa", "sndr_compare", "schematic, extracted array"),
     ("outifa", "slice_offset", "schematic"),
     ("outifa", "encoder_flow", "routed encoder, stock flow"),
-    ("outifa_preamp_array", "array_dc", "schematic, extracted array"),
+    ("outifa_preamp_array", "array_dc", "schematic, extracted array (RC)"),
+    ("outifa", "ramp_fast", "schematic, extracted array (C)"),
 ])
 def test_netlist_of_each_bench(config, bench, expected):
     found = results_table.netlist(results_table.load(config), bench)
