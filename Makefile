@@ -1,7 +1,7 @@
 PYTHON = build/venv/bin/python
 RTL = rtl/outifa_encoder_cosim.sv rtl/outifa_encoder.sv
 
-.PHONY: all venv rtl layout netlists test ramp quick crossings offset-long threshold-check plots clean
+.PHONY: all venv rtl layout netlists test ramp quick crossings offset-long threshold-check sine-slow plots clean
 
 all: venv rtl layout
 
@@ -81,6 +81,10 @@ threshold-check: all
 	signoff sim signoff/outifa.toml model_slow --corner tt --out build/threshold_check/model
 	$(PYTHON) -m model.threshold_check build/threshold_check/model/spec/model_slow/tt/parameters.json \
 		build/threshold_check/ramp/spec/threshold_ramp/tt_sample_*/codes.txt
+
+# finding R13: the model against the transistors at ss_hot, about 80 CPU-minutes in four parts
+sine-slow: all
+	signoff sim signoff/outifa.toml sndr_compare --corner ss_hot -j 3 --out build/mine/sine_slow
 
 clean:
 	rm -rf build/rtl build/signoff

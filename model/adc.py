@@ -15,11 +15,13 @@ PREAMPS = [0] + list(range(1, 64, 2)) + [64]
 END_WIDTH = 4
 JITTER_S = 1e-12
 CLOCK_HZ = 250e6
+FULL_SCALE = 0.4
+LEVEL_DBFS = -1.0
 
 
 @dataclass(frozen=True)
 class Parameters:
-    span_error: float
+    thresholds_v: tuple
     array_gain: float
     response: tuple
     sigma_pre_v: float
@@ -29,9 +31,9 @@ class Parameters:
     slice_gain: float
     noise_v: float
     th_pole_hz: float
-    th_hd2_dbc: float
-    th_hd3_dbc: float
-    th_amplitude_v: float
+    front_gain: float
+    front_a2_per_v: float
+    front_a3_per_v2: float
     hold_capacitance_f: float
     temperature_k: float
 
@@ -45,23 +47,28 @@ class Parameters:
         if unknown:
             raise ValueError(f"{unknown[0]} is not a model parameter")
         values = dict(values)
-        values["response"] = tuple(float(value) for value in values["response"])
-        for name in names - {"response"}:
+        for name in ("response", "thresholds_v"):
+            if isinstance(values[name], (str, bytes)) or not hasattr(values[name], "__len__"):
+                raise ValueError(f"model parameter {name} = {values[name]!r} is not a list of numbers")
+            values[name] = tuple(float(value) for value in values[name])
+        for name in names - {"response", "thresholds_v"}:
             value = values[name]
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise ValueError(f"model parameter {name} = {value!r} is not a finite number")
         if len(values["response"]) % 2 != 1 or not all(math.isfinite(value) for value in values["response"]):
             raise ValueError("the averaging response must hold an odd number of finite values")
-        positive = ["array_gain", "slice_gain", "th_pole_hz", "th_amplitude_v", "hold_capacitance_f",
-                    "temperature_k"]
+        positive = ["array_gain", "slice_gain", "th_pole_hz", "front_gain", "hold_capacitance_f", "temperature_k"]
         for name in positive:
             if not values[name] > 0:
                 raise ValueError(f"model parameter {name} = {values[name]} must be positive")
         for name in ["sigma_pre_v", "sigma_latch_v", "noise_v"]:
             if values[name] < 0:
                 raise ValueError(f"model parameter {name} = {values[name]} is negative")
-        if not abs(values["span_error"]) < 0.5:
-            raise ValueError(f"span error {values['span_error']} is not a fraction of the span")
+        levels = np.asarray(values["thresholds_v"])
+        if len(levels) != LATCHES or not np.all(np.isfinite(levels)) or not np.all(np.diff(levels) > 0):
+            raise ValueError(f"the {len(levels)} nominal thresholds are not {LATCHES} finite rising levels")
+        if not np.all(np.abs(levels) < FULL_SCALE + 4 * LSB):
+            raise ValueError("a nominal threshold lies outside the input range")
         return cls(**values)
 
     def dump(self, path):
@@ -99,37 +106,29 @@ def averaged(offsets, response):
 
 
 def thresholds(parameters, rng):
-    """Threshold k: ideal, with the ladder's span error, averaged preamp offsets and the latch offset
+    """Threshold k: the array's nominal DC threshold, averaged preamp offsets and the latch offset
     divided by the array gain. The end dummies are four preamps wide, so their sigma is halved."""
     widths = np.ones(len(PREAMPS))
     widths[[0, -1]] = END_WIDTH
     preamp = rng.normal(0, parameters.sigma_pre_v, len(PREAMPS)) / np.sqrt(widths)
     latch = rng.normal(0, parameters.sigma_latch_v, LATCHES)
-    return (ideal_thresholds(parameters.span_error) + averaged(preamp, parameters.response)
+    return (np.asarray(parameters.thresholds_v) + averaged(preamp, parameters.response)
             + latch / parameters.array_gain)
 
 
-def pole_gain(parameters, frequency):
-    pole = 1 + 1j * frequency / parameters.th_pole_hz
-    return 1 / abs(pole), np.angle(pole)
-
-
-def distortion(parameters, held_amplitude):
-    """Second- and third-order coefficients from HD2 and HD3, which the T/H bench reads on a held tone
-    of this amplitude: HD2 = a2 A / 2 and HD3 = a3 A^2 / 4. The third order is taken as compressive."""
-    a2 = 2 * 10**(parameters.th_hd2_dbc / 20) / held_amplitude
-    a3 = -4 * 10**(parameters.th_hd3_dbc / 20) / held_amplitude**2
-    return a2, a3
+def pole_lag(parameters, frequency):
+    return np.arctan(frequency / parameters.th_pole_hz)
 
 
 def held(parameters, instants, amplitude, frequency, rng, jitter=JITTER_S, noise=True, phase=0.0):
-    """The held sample: the input at the sampling instant plus jitter, through the T/H pole,
-    distorted, plus kT/C noise of both hold capacitors."""
-    gain, lag = pole_gain(parameters, frequency)
+    """The sample as the latches see it: the input at the sampling instant plus jitter, delayed by the
+    T/H pole, scaled by the front end's gain and bent by its polynomial, plus kT/C noise of both hold
+    capacitors. Gain and polynomial are read where the decisions are made, so they hold the T/H, the
+    drift of the held value during the hold and the preamps' memory of the sample before."""
     times = instants + (rng.normal(0, jitter, len(instants)) if jitter else 0)
-    linear = amplitude * gain * np.sin(2 * np.pi * frequency * times - lag + phase)
-    a2, a3 = distortion(parameters, parameters.th_amplitude_v * gain)
-    sample = linear + a2 * linear**2 + a3 * linear**3
+    linear = amplitude * parameters.front_gain * np.sin(2 * np.pi * frequency * times
+                                                         - pole_lag(parameters, frequency) + phase)
+    sample = linear + parameters.front_a2_per_v * linear**2 + parameters.front_a3_per_v2 * linear**3
     if noise:
         ktc = math.sqrt(2 * BOLTZMANN * parameters.temperature_k / parameters.hold_capacitance_f)
         sample = sample + rng.normal(0, ktc, len(sample))
@@ -171,7 +170,7 @@ def coherent_instants(count, signal_bin, clock_hz=CLOCK_HZ):
     return np.arange(count) / clock_hz, signal_bin * clock_hz / count
 
 
-def record(parameters, seed, count=128, signal_bin=61, level_dbfs=-1.0, mismatch=True, noise=True, instants=None):
+def record(parameters, seed, count=128, signal_bin=61, level_dbfs=LEVEL_DBFS, mismatch=True, noise=True, instants=None):
     """Codes of one converter drawn with this seed, on a coherent record. Without given instants the
     sine starts at a phase drawn with the seed, because a short record's quantisation error depends on it."""
     rng = np.random.default_rng(seed)
@@ -180,8 +179,8 @@ def record(parameters, seed, count=128, signal_bin=61, level_dbfs=-1.0, mismatch
     if instants is not None:
         times = np.asarray(instants)
         phase = 0.0
-    amplitude = 0.4 * 10**(level_dbfs / 20)
-    levels = thresholds(parameters, rng) if mismatch else ideal_thresholds(parameters.span_error)
+    amplitude = FULL_SCALE * 10**(level_dbfs / 20)
+    levels = thresholds(parameters, rng) if mismatch else np.asarray(parameters.thresholds_v)
     samples = held(parameters, times, amplitude, frequency, rng, jitter=JITTER_S if noise else 0, noise=noise,
                    phase=phase)
     return convert(parameters, samples, levels, rng, noise=noise)

@@ -4,8 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
-from model import decks, dnl_post, records, slices, spectrum, th_post
-from model.adc import Parameters, LSB
+from model import decks, dnl_post, front, records, slices, th_post
+from model.adc import Parameters
 
 BENCH = decks.ROOT / "bench"
 SOURCE_RESISTANCE = 50.0
@@ -15,29 +15,69 @@ SLICES = 24
 SLICE_CYCLES = 12
 MISMATCH_SEED = 7001
 NOISE_BAND = (1e3, 20e9)
+PERIOD = 4e-9
+# 15 of 32 puts the third harmonic in bin 13 and the second in bin 2, clear of the tone
+FRONT_SAMPLES = 32
+FRONT_BIN = 15
+FRONT_SETTLE = 2
 
 
 def corner_temperature():
     return float(decks.environment("SIGNOFF_TEMP"))
 
 
-def th_record(folder):
-    """Track bandwidth, on-resistance and distortion from the T/H bench on the chip's own clock stack."""
+def front_body():
+    """The T/H bench's lines with a longer coherent tone, whose harmonics fold away from it, and with the
+    latch inputs written out at the end of the run."""
     body = decks.flatten(BENCH / "th.sp")
+    tone = [i for i, line in enumerate(body) if line.startswith(".param") and re.search(r"\bfin=", line)]
+    runs = [i for i, line in enumerate(body) if line.split()[:1] == ["tran"]]
+    saves = [i for i, line in enumerate(body) if line.split()[:1] == ["save"]]
+    ends = [i for i, line in enumerate(body) if line.strip() == ".endc"]
+    for name, found in (("sets fin", tone), ("runs tran", runs), ("saves nodes", saves), ("ends .control", ends)):
+        if len(found) != 1:
+            raise decks.SimulationError(f"{len(found)} lines of the T/H deck {name}, one expected")
+    body[tone[0]] = re.sub(r"\bfin=\S+", f"fin={{250meg*{FRONT_BIN}/{FRONT_SAMPLES}}}", body[tone[0]])
+    fields = body[runs[0]].split()
+    fields[2] = f"{front_first(body) + (FRONT_SAMPLES + 1) * PERIOD:g}"
+    body[runs[0]] = " ".join(fields)
+    body[saves[0]] += " " + " ".join(front.NODES)
+    body.insert(ends[0], "wrdata front.dat v(strobe) " + " ".join(front.NODES))
+    return body
+
+
+def front_first(body):
+    """Time from which the record's strobes count: the tone's start, then FRONT_SETTLE periods."""
+    found = [float(match) for line in body
+             for match in re.findall(r"^vinpsine\s.*\bsin\(\s*0\s+\S+\s+\S+\s+([0-9.]+)n\s*\)", line)]
+    if len(found) != 1:
+        raise decks.SimulationError("the T/H deck has no single sine source vinpsine with a start time in ns")
+    return found[0] * 1e-9 + FRONT_SETTLE * PERIOD
+
+
+def th_run(folder):
+    """Track bandwidth and hold capacitance from the T/H bench on the chip's own clock stack, and the
+    latch inputs at each strobe of its tone."""
+    body = front_body()
     log = decks.run(folder, "th", decks.compose(body[0], body[1:]))
-    record = records.read(Path(folder) / "th.dat", ["vhd", "v(strobe)"], scale="time")
-    held = th_post.strobed(record.scale, record["vhd"], record["v(strobe)"], 43.5e-9, 4e-9, 21)
-    tone = harmonics(held, 10)
+    record = records.read(Path(folder) / "front.dat", ["v(strobe)", *front.NODES], scale="time")
+    # strobed() of the time scale itself gives the edges, checked one period apart
+    edges = th_post.strobed(record.scale, record.scale, record["v(strobe)"], front_first(body), PERIOD,
+                            FRONT_SAMPLES)
     bandwidth = decks.figure(log, "track_bw_mhz") * 1e6
     ron = decks.figure(log, "ron_p_080")
-    hold_capacitance = 1 / (2 * np.pi * bandwidth * (ron + SOURCE_RESISTANCE))
     return {
         "th_pole_hz": bandwidth,
-        "th_hd2_dbc": tone["hd2_dbc"],
-        "th_hd3_dbc": tone["hd3_dbc"],
-        "th_amplitude_v": 2 * deck_parameter(body, "amplitude"),
-        "hold_capacitance_f": hold_capacitance,
+        "hold_capacitance_f": 1 / (2 * np.pi * bandwidth * (ron + SOURCE_RESISTANCE)),
+        "latch_inputs": front.latch_inputs(record, edges),
+        "amplitude_v": 2 * deck_parameter(body, "amplitude"),
     }
+
+
+def front_distortion(run, thresholds, slopes):
+    """Gain and polynomial of the front end, from the tone's values where the decisions are made."""
+    values = front.decision_values(run["latch_inputs"], thresholds, slopes)
+    return front.polynomial(values, FRONT_BIN, run["amplitude_v"])
 
 
 def deck_parameter(body, name):
@@ -45,20 +85,6 @@ def deck_parameter(body, name):
     if len(found) != 1:
         raise decks.SimulationError(f"the deck sets {name} {len(found)} times, once expected")
     return float(found[0])
-
-
-def harmonics(held, signal_bin):
-    """HD2 and HD3 from the bins of the held record. The tone is not fitted: the source and the strobe
-    share the bench's clock, and strobed() has checked the strobe period, so the record is coherent,
-    while a fit to 21 distorted samples can wander past the spectrum's tolerance."""
-    length = len(held)
-    power = spectrum.bin_powers(np.asarray(held) - np.mean(held))
-    largest = int(np.argmax(power[1:])) + 1
-    if largest != signal_bin:
-        raise decks.SimulationError(f"the largest tone of the held record is in bin {largest}, not {signal_bin}")
-    signal = power[signal_bin]
-    return {f"hd{order}_dbc": spectrum.decibels(power[spectrum.harmonic_bin(order, signal_bin, length)] / signal)
-            for order in (2, 3)}
 
 
 def array_body():
@@ -97,19 +123,19 @@ def array_thresholds(folder, name, netlist):
 
 
 def array_response(folder):
-    """Span error, gain and the averaging response h(n) of the array, from one preamp offset."""
+    """Nominal thresholds, gain and the averaging response h(n) of the array, from one preamp offset,
+    with the DC slopes of every latch."""
     netlist = decks.environment("SIGNOFF_NETLIST")
     plain, slopes = array_thresholds(folder, "array", netlist)
     shifted, _ = array_thresholds(folder, "array_offset",
                                   with_preamp_offset(netlist, folder, OFFSET_PREAMP, OFFSET))
-    span = plain[-1] - plain[0]
     response = (shifted - plain) / OFFSET
     centre = OFFSET_PREAMP - 1
     return {
-        "span_error": span / (62 * LSB) - 1,
+        "thresholds_v": [float(value) for value in plain],
         "array_gain": float(np.median(slopes[16:47])),
         "response": [float(value) for value in response[centre - 12:centre + 13]],
-    }
+    }, plain, slopes
 
 
 def slice_mismatch(folder, mode):
@@ -172,19 +198,23 @@ def parameters(folder, mismatch=True, mode=1):
     """Every model parameter at this corner, from the block decks, two at a time."""
     folder = Path(folder)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        th = pool.submit(th_record, folder / "th")
+        th = pool.submit(th_run, folder / "th")
         rest = []
         if mismatch:
             rest.append(pool.submit(slice_mismatch, folder / "slices", mode))
         found = {}
         nominal = slice_nominal(folder / "slice", mode)
         found.update(nominal)
-        found.update(array_response(folder / "array"))
+        response, thresholds, slopes = array_response(folder / "array")
+        found.update(response)
         if mismatch:
             found.update(comparator_noise(folder / "noise", mode, nominal["slice_gain"]))
         for future in rest:
             found.update(future.result())
-        found.update(th.result())
+        run = th.result()
+    found["th_pole_hz"] = run["th_pole_hz"]
+    found["hold_capacitance_f"] = run["hold_capacitance_f"]
+    found.update(front_distortion(run, thresholds, slopes))
     found["temperature_k"] = corner_temperature() + 273.15
     if not mismatch:
         found.update({"sigma_pre_v": 0.0, "sigma_latch_v": 0.0, "noise_v": 0.0, "slices": 0})

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import adc, decks, measure, records
+from model import adc, decks, front, measure, records
 
 DRAWS = 64
 FIRST_SEED = 1
@@ -18,7 +18,14 @@ def threshold_sigma(parameters):
                     parameters.sigma_latch_v / parameters.array_gain)
 
 
+def span_error(parameters):
+    levels = parameters.thresholds_v
+    return (levels[-1] - levels[0]) / (adc.LSB * (adc.LATCHES - 1)) - 1
+
+
 def summary(parameters, results):
+    amplitude = adc.FULL_SCALE * 10**(adc.LEVEL_DBFS / 20) * parameters.front_gain
+    hd2, hd3 = front.harmonic_dbc(parameters.front_a2_per_v, parameters.front_a3_per_v2, amplitude)
     return {
         "sndr_db": float(np.median(results)),
         "sndr_p10_db": float(np.percentile(results, 10)),
@@ -27,12 +34,13 @@ def summary(parameters, results):
         "sigma_latch_mv": parameters.sigma_latch_v * 1e3,
         "threshold_sigma_mv": threshold_sigma(parameters) * 1e3,
         "array_gain": parameters.array_gain,
-        "span_error_pct": parameters.span_error * 100,
+        "span_error_pct": span_error(parameters) * 100,
         "hysteresis_mv": parameters.hysteresis_v * 1e3,
         "noise_estimate_uv": parameters.noise_v * 1e6,
         "th_pole_mhz": parameters.th_pole_hz / 1e6,
-        "th_hd2_dbc": parameters.th_hd2_dbc,
-        "th_hd3_dbc": parameters.th_hd3_dbc,
+        "front_gain": parameters.front_gain,
+        "front_hd2_dbc": hd2,
+        "front_hd3_dbc": hd3,
         "hold_capacitance_pf": parameters.hold_capacitance_f * 1e12,
     }
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model import decks, slices, sndr_compare, threshold_check
+from model import decks, measure, slices, sndr_compare, threshold_check
 
 HEADER = """* ss_hot
 .lib /kit/cornerMOSlv.lib mos_ss
@@ -116,3 +116,29 @@ def test_a_sine_segment_starts_where_the_whole_record_stands_at_its_first_sample
     assert [a for a, b in zip(whole, part) if a != b] == [next(l for l in whole if "nsamp=" in l)]
     # 61 cycles in 128 samples: 32 samples later the tone stands a quarter cycle further on
     assert (360 * sndr_compare.SIGNAL_BIN * 32 / sndr_compare.SAMPLES) % 360 == 90
+
+
+def test_the_front_record_runs_a_longer_tone_and_writes_every_latch_input():
+    plain = decks.flatten(measure.BENCH / "th.sp")
+    body = measure.front_body()
+    changed = [(a, b) for a, b in zip(plain, body) if a != b]
+    tone = next(b for a, b in changed if a.startswith(".param") and "fin=" in a)
+    assert "fin={250meg*15/32}" in tone.split()
+    run = next(b for a, b in changed if a.split()[:1] == ["tran"])
+    # the tone starts at 42.2 ns, two periods settle, then 33 periods hold the 32 strobes
+    assert float(run.split()[2]) == pytest.approx(42.2e-9 + 2 * 4e-9 + 33 * 4e-9)
+    assert measure.front_first(body) == pytest.approx(50.2e-9)
+    written = next(line for line in body if line.startswith("wrdata front.dat"))
+    assert "v(op63)" in written.split() and "v(on1)" in written.split() and "v(op0)" not in written.split()
+    assert body.index(written) == body.index(".endc") - 1
+
+
+def test_a_th_deck_without_its_tone_parameter_or_run_is_refused(tmp_path, monkeypatch):
+    lines = decks.flatten(measure.BENCH / "th.sp")
+    for broken in ([line.replace("fin=", "tone=") for line in lines],
+                   [line for line in lines if not line.startswith("tran ")],
+                   [line.replace("vinpsine", "vinp_sine") for line in lines]):
+        (tmp_path / "th.sp").write_text("\n".join(broken) + "\n")
+        monkeypatch.setattr(measure, "BENCH", tmp_path)
+        with pytest.raises(decks.SimulationError):
+            measure.front_body()

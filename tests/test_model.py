@@ -11,9 +11,9 @@ RESPONSE = (0.01, 0.03, 0.08, 0.18, 0.28, 0.39, 0.28, 0.18, 0.08, 0.03, 0.01)
 
 def parameters(**changes):
     values = dict(
-        span_error=0.0, array_gain=3.0, response=RESPONSE, sigma_pre_v=0.0, sigma_latch_v=0.0, slices=24,
-        hysteresis_v=0.0, slice_gain=3.0, noise_v=0.0, th_pole_hz=1e15, th_hd2_dbc=-300.0,
-        th_hd3_dbc=-300.0, th_amplitude_v=0.3565, hold_capacitance_f=1.0, temperature_k=300.0,
+        thresholds_v=adc.ideal_thresholds(), array_gain=3.0, response=RESPONSE, sigma_pre_v=0.0, sigma_latch_v=0.0, slices=24,
+        hysteresis_v=0.0, slice_gain=3.0, noise_v=0.0, th_pole_hz=1e15, front_gain=1.0, front_a2_per_v=0.0,
+        front_a3_per_v2=0.0, hold_capacitance_f=1.0, temperature_k=300.0,
     )
     values.update(changes)
     return adc.Parameters.checked(values)
@@ -115,16 +115,25 @@ def test_span_error_scales_every_threshold():
     assert adc.ideal_thresholds(0.02) == pytest.approx(adc.ideal_thresholds() * 1.02)
 
 
-def test_distortion_coefficients_return_the_harmonics():
-    p = parameters(th_hd2_dbc=-50.0, th_hd3_dbc=-40.0)
-    amplitude = p.th_amplitude_v
-    a2, a3 = adc.distortion(p, amplitude)
-    phase = 2 * np.pi * np.arange(64) / 64 * 5
-    x = amplitude * np.sin(phase)
-    y = x + a2 * x**2 + a3 * x**3
-    spectrum = np.abs(np.fft.rfft(y)) / 32
-    assert 20 * np.log10(spectrum[10] / spectrum[5]) == pytest.approx(-50.0, abs=0.3)
-    assert 20 * np.log10(spectrum[15] / spectrum[5]) == pytest.approx(-40.0, abs=0.3)
+@pytest.mark.parametrize("a3", [-0.4, 0.4])
+def test_held_samples_follow_the_front_gain_and_polynomial(a3):
+    p = parameters(front_gain=0.95, front_a2_per_v=0.03, front_a3_per_v2=a3)
+    instants, frequency = adc.coherent_instants(128, 61)
+    rng = np.random.default_rng(0)
+    x = 0.3 * 0.95 * np.sin(2 * np.pi * frequency * instants)
+    held = adc.held(p, instants, 0.3, frequency, rng, jitter=0, noise=False)
+    assert held == pytest.approx(x + 0.03 * x**2 + a3 * x**3, abs=1e-6)
+
+
+@pytest.mark.parametrize("a3", [-0.2, 0.2])
+def test_third_order_adds_the_power_of_its_harmonic(a3):
+    # 0.2 per square volt at 0.357 V gives HD3 of -43.9 dBc, against the tone as the third order moves it
+    amplitude = 0.4 * 10**(-1 / 20)
+    hd3 = (a3 * amplitude**2 / 4) / (1 + 3 * a3 * amplitude**2 / 4)
+    plain = quantiser_noise(parameters(), draws=6)
+    bent = quantiser_noise(parameters(front_a3_per_v2=a3), draws=6)
+    assert 10 * np.log10(bent) == pytest.approx(10 * np.log10(plain + hd3**2), abs=0.5)
+    assert 10 * np.log10(bent / plain) > 0.8
 
 
 def test_threshold_sigma_combines_the_two_parts():
@@ -136,7 +145,9 @@ def test_threshold_sigma_combines_the_two_parts():
 
 @pytest.mark.parametrize("name, value", [
     ("sigma_pre_v", float("nan")), ("array_gain", 0.0), ("th_pole_hz", -1.0), ("sigma_latch_v", -1e-3),
-    ("span_error", 3.0), ("response", (0.1, 0.2)), ("hold_capacitance_f", "1p"), ("slices", True),
+    ("front_gain", 0.0), ("front_a3_per_v2", float("inf")),
+    ("thresholds_v", adc.ideal_thresholds()[::-1]), ("thresholds_v", adc.ideal_thresholds()[1:]),
+    ("thresholds_v", 2 * adc.ideal_thresholds()), ("thresholds_v", "0.1"), ("response", (0.1, 0.2)), ("hold_capacitance_f", "1p"), ("slices", True),
 ])
 def test_garbled_parameters_are_refused(name, value):
     values = asdict(parameters())
@@ -155,7 +166,7 @@ def test_missing_and_unknown_parameters_are_refused(tmp_path):
     with pytest.raises(ValueError, match="gain_db"):
         adc.Parameters.checked(values)
     path = tmp_path / "parameters.json"
-    path.write_text("{\"span_error\": 0.0,")
+    path.write_text("{\"array_gain\": 3.0,")
     with pytest.raises(ValueError):
         adc.Parameters.load(path)
     path.write_text(json.dumps([1, 2]))
@@ -181,9 +192,11 @@ def test_model_slow_refuses_a_parameter_file_with_a_gap(tmp_path, capsys):
 
 def test_model_slow_prints_sndr_from_a_parameter_file(tmp_path, capsys):
     path = tmp_path / "parameters.json"
-    parameters(sigma_pre_v=2e-3, sigma_latch_v=4e-3, noise_v=1e-4, th_pole_hz=500e6,
-               th_hd3_dbc=-45.0, hold_capacitance_f=3e-12).dump(path)
+    parameters(sigma_pre_v=2e-3, sigma_latch_v=4e-3, noise_v=1e-4, th_pole_hz=500e6, front_gain=0.97,
+               front_a3_per_v2=-0.1, hold_capacitance_f=3e-12).dump(path)
     assert model_slow.main(["--parameters", str(path)]) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert 30 < float(figures["sndr_db"]) < 37
     assert float(figures["sndr_p10_db"]) <= float(figures["sndr_db"])
+    # -0.1 per square volt at 0.97 of 0.357 V
+    assert float(figures["front_hd3_dbc"]) == pytest.approx(20 * np.log10(0.1 * (0.97 * 0.3565)**2 / 4), abs=0.1)
