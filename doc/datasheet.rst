@@ -232,11 +232,14 @@ Error and noise model
 ---------------------
 
 The model (``model/adc.py``) converts a coherent record in the terms of the converter's
-equations. The held sample is the input at the sampling instant plus 1 ps rms jitter, through
-the T/H pole, with the T/H's second and third harmonics and the kT/C noise of both hold
-capacitors. Threshold k is the ideal one scaled by the ladder's span error, plus the preamp
-offsets drawn from N(0, sigma_pre) and spread by the array's averaging response h(n), plus a
-latch offset drawn from N(0, sigma_latch) and divided by the array gain. Each latch's switching
+equations. The sample that the latches see is the input at the sampling instant plus 1 ps rms
+jitter, delayed by the T/H pole's phase and scaled by the front end's gain g, then bent as
+y = x + a2 x^2 + a3 x^3, plus the kT/C noise of both hold capacitors. Gain, a2 and a3 are read
+where the decisions are made, at the latch inputs, so they hold the T/H, the drift of the held
+value during the hold and the preamps' memory of the sample before. Threshold k is the array's
+nominal DC threshold, plus the preamp offsets drawn from N(0, sigma_pre) and spread by the array's
+averaging response h(n), plus a latch offset drawn from N(0, sigma_latch) and divided by the array
+gain. Each latch's switching
 point moves by the measured hysteresis against its previous decision, and comparator noise is
 added at each decision. The code is the count of thresholds below the held sample.
 

@@ -391,6 +391,57 @@ from -37.2 to -38.2 dBc and the residue from 3.90 to 3.11 mV, so a clamp alone d
 stay saturated when overdriven, by a cascode on the input pairs or a higher output common mode at
 ss_hot; either changes the drawn array and its bias, and is left for the array's next revision.
 
+Held value against the decisions at ss_hot
+------------------------------------------
+
+The model took its T/H distortion from the hold node at the strobe, -38.4 dBc of HD3 at ss_hot,
+while the codes of the converter's sine comparison at the same corner show -46.8 dBc (an ideal
+quantiser at that amplitude and phase gives -51.1 dBc). So the model gave 34.93 dB against the
+transistors' 36.61 dB on the same hold instants, and 33.3 dB against the 33.5 dB of the
+specification's model row.
+
+The short record was not the cause. The th deck was run at ss_hot with a 32-sample tone in bin 15
+(117.2 MHz, third harmonic in bin 13, second in bin 2) and with every preamp output and latch
+output saved (a copy of the composed deck, 662 s of CPU). The hold node at the strobe gives
+-38.2 dBc there, against -38.4 dBc in bin 9 of the 21-sample record. A cubic in the record's own
+fundamental fits the 21 held samples to 0.71 mV rms, against 3.0 mV for the sine alone, and a term
+for a drift of the tone's amplitude takes nothing more out. The hold node does compress, with a
+third-order coefficient of -0.39 per square volt.
+
+The decisions see something else. At each strobe the latch inputs cross zero between two latches,
+and the input that the array would need at DC to give the same two latch inputs (each latch's
+threshold and slope from the array's DC deck at ss_hot) is the value that the converter decides on.
+On that value the same record gives HD3 of -49.7 dBc, a third-order coefficient of +0.12 per square
+volt, expansive rather than compressive, and a gain of 0.92. The th deck's own 63 latches give HD3
+of -47.0 dBc on their 32 codes. The ladder taps are not the cause: tap 63 less tap 1 moves by
+0.2 mV per volt of held signal at the strobe.
+
+What lies between the hold node and the decision is the preamps' memory of the sample before.
+A fit of the decided value against the held value, its cube and the previous held value leaves
+0.8 mV rms, against 8.6 mV without the previous value, and pulls toward the previous sample. At
+117 and 119 MHz consecutive samples lie 169 and 172 degrees apart, so each decision is made just
+after the preamps near its threshold were overdriven the other way. That pull saturates with the
+overdrive (the ``overdrive`` bench's 7.55 mV at ss_hot), so it is smaller in proportion for large
+samples: it lowers the gain and adds an expansive third order, which offsets most of the hold
+node's compression. The hold node alone therefore reads about 10 dB worse than what is decided.
+
+The model now takes its front end where the decisions are made. Its T/H deck is the th bench
+with the 32-sample tone, which writes every latch input; the decided value of each strobe is
+fitted as y = x + a2 x^2 + a3 x^3 in its own fundamental, which gives the front end's gain, a2 and
+a3 with their signs. The thresholds are the array's nominal DC thresholds from the same corner,
+so its static INL is in the model and not in the polynomial. The latches are read at the strobe's
+midpoint, because the StrongARM's tail turns on there; read 0.1 ns earlier, HD3 is 2.6 dB higher.
+
+No separate previous-sample term is added. The decided values already hold the preamps' memory
+as it acts when consecutive samples are nearly opposite, the case of the specification's row, and
+the overdrive bench's term added on top would count it twice. How much it could move the figure
+was checked with the ss_hot front end and no mismatch (median of 64 phases): 36.16 dB without a
+term, 35.94 dB with a linear pull of 7.55 mV per 417 mV of jump, and 32.94 dB with a pull of
+7.55 mV that saturates at once. The last would give HD3 of about -41 dBc, which the decided values
+rule out at this input. An input whose consecutive samples are close (a slow tone, or a mid-scale
+sample after a full-scale one) exercises the memory differently, and the model is not claimed
+there.
+
 Model runs under the planted latch fault
 ----------------------------------------
 

@@ -200,3 +200,15 @@ def test_model_slow_prints_sndr_from_a_parameter_file(tmp_path, capsys):
     assert float(figures["sndr_p10_db"]) <= float(figures["sndr_db"])
     # -0.1 per square volt at 0.97 of 0.357 V
     assert float(figures["front_hd3_dbc"]) == pytest.approx(20 * np.log10(0.1 * (0.97 * 0.3565)**2 / 4), abs=0.1)
+
+
+@pytest.mark.parametrize("shift", [adc.LSB / 2, -adc.LSB / 2])
+def test_nominal_thresholds_set_the_codes(shift):
+    moved = parameters(thresholds_v=adc.ideal_thresholds() + shift)
+    levels = np.asarray(moved.thresholds_v)
+    ramp = np.linspace(-0.41, 0.41, 8201)
+    codes = adc.convert(moved, ramp, levels, np.random.default_rng(0), noise=False)
+    first = np.array([ramp[np.argmax(codes >= k)] for k in range(1, 64)])
+    assert first == pytest.approx(adc.ideal_thresholds() + shift, abs=0.82 / 8200 + 1e-12)
+    record = adc.record(moved, 0, mismatch=False, noise=False)
+    assert not np.array_equal(record, adc.record(parameters(), 0, mismatch=False, noise=False))
