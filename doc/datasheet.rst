@@ -244,7 +244,8 @@ point moves by the measured hysteresis against its previous decision, and compar
 added at each decision. The code is the count of thresholds below the held sample.
 
 Every parameter is simulated at the corner by the command bench ``model_slow`` on the sign-off
-netlists, with the extracted array (figures from the CI run of commit 52d1dbe):
+netlists, with the extracted array (figures from ``signoff sim signoff/outifa.toml model_slow`` at
+each corner on commit 9705e86, 2026-12-22):
 
 .. list-table::
    :header-rows: 1
@@ -265,18 +266,23 @@ netlists, with the extracted array (figures from the CI run of commit 52d1dbe):
      - array DC deck, extracted, 4 mV on one tap input of preamp 31
      - h(0) 0.45, gain 2.88
      - gain 3.16
-   * - span error
+   * - nominal thresholds (span error)
      - the same deck without the offset
-     - -1.28%
-     - -1.89%
+     - -1.28%, INL 0.31 LSB
+     - -1.89%, INL 0.09 LSB
    * - hysteresis, slice gain
      - the slice bench without mismatch
      - -0.08 mV, 3.08
      - -0.08 mV
-   * - T/H pole, HD2, HD3
-     - the T/H bench on the chip's own clock stack
-     - 456 MHz, -51.1 dBc, -38.4 dBc
-     - 463 MHz, -56.0 dBc, -47.4 dBc
+   * - T/H pole
+     - the T/H bench on the chip's own clock stack, 20 mV step
+     - 456 MHz
+     - 463 MHz
+   * - front-end gain, HD2, HD3 at the latch inputs
+     - the same bench with a 32-sample tone in bin 15 (117.2 MHz, -1 dBFS), each strobe's latch
+       inputs referred to the input through the array's DC thresholds and slopes
+     - 0.922, -53.3 dBc, -49.7 dBc (a3 +0.12 per square volt)
+     - 0.970, -57.7 dBc, -47.8 dBc (a3 +0.14 per square volt)
    * - hold capacitance for kT/C
      - from the T/H pole and on-resistance
      - 4.13 pF
@@ -288,14 +294,17 @@ netlists, with the extracted array (figures from the CI run of commit 52d1dbe):
 
 Comparator noise is an estimate: the latch is clocked and its own noise can't be had from a
 small-signal analysis, while the preamp's is integrated over a wider band than a decision sees.
-The end dummies take the averaging response of the middle preamp with half its sigma, and the
-T/H's third order is taken as compressive.
+The end dummies take the averaging response of the middle preamp with half its sigma. The
+front end's polynomial is fitted on a tone whose consecutive samples are nearly opposite, as at
+61/128 of the clock, so it holds the preamps' memory of the sample before as it acts there; an
+input whose consecutive samples are close would exercise that memory differently. The hold node
+itself compresses more than the decisions do (design notes, held value against the decisions).
 
 Model SNDR is the median over 64 fixed-seed draws of mismatch, noise, jitter and sine phase,
 each a 128-sample record at 61/128 of the clock, -1 dBFS, fast mode. The threshold sigma that
 the parameters give is 2.32 mV (ss_hot) and 2.30 mV (ss_cold).
 
-.. list-table:: Model SNDR, fast mode, -1 dBFS at 61/128 of the clock (``model_slow`` in the CI run of commit 52d1dbe)
+.. list-table:: Model SNDR, fast mode, -1 dBFS at 61/128 of the clock (``model_slow`` on commit 9705e86)
    :header-rows: 1
 
    * - Figure
@@ -303,17 +312,19 @@ the parameters give is 2.32 mV (ss_hot) and 2.30 mV (ss_cold).
      - ss_cold
      - Limit
    * - SNDR, median of 64 draws
-     - 33.3 dB
-     - 35.2 dB
+     - 35.1 dB
+     - 35.8 dB
      - 33.5 dB (stretch 35.5 dB)
    * - SNDR, 10th percentile of the draws
-     - 32.6 dB
-     - 34.3 dB
+     - 34.4 dB
+     - 35.2 dB
      - none
 
-Model SNDR is missed at ss_hot, where the T/H's HD3 of -38.4 dBc costs about 1.3 dB. The
-distortion grows during the hold, as the overdriven preamps' input devices enter triode and
-couple their channels onto the hold nodes; the design notes hold the analysis and five attempts.
+Model SNDR is met at both slow corners, and the stretch figure at ss_cold only. While the model
+read the T/H's HD3 at the hold node (-38.4 dBc at ss_hot), it gave 33.3 dB at ss_hot (CI run of
+commit 52d1dbe). The hold node compresses during the hold, as the overdriven preamps' input
+devices enter triode, but the decisions see far less of it, because the preamps' memory of the
+nearly opposite sample before offsets it (design notes, held value against the decisions).
 
 The comparison with the transistors (``sndr_compare``) runs the whole converter, with the
 extracted array, on a 128-sample coherent sine at 61/128 of the clock, -1 dBFS, fast mode, tt,
@@ -322,6 +333,10 @@ jitter or random phase. The transistors give 36.6 dB and the model 35.8 dB, 0.85
 against the 1.5 dB allowed (CI run of commit 52d1dbe). The transient runs in four parts of 32
 samples side by side, each after its own seven-cycle start-up with the tone advanced to where the
 whole record stands; the parts give the same 128 codes as one 137-cycle run (design notes).
+That figure predates the model's front end at the latch inputs. At ss_hot, where CI has no room for
+it (``make sine-slow`` on commit 9705e86, 2026-12-22), the transistors give 36.61 dB and the model
+36.60 dB on the same hold instants, 0.01 dB apart, against 34.93 dB for the model with the hold
+node's HD3.
 
 .. image:: model_spectrum_ss_hot.png
 

@@ -390,6 +390,7 @@ from -37.2 to -38.2 dBc and the residue from 3.90 to 3.11 mV, so a clamp alone d
 -45 dBc of the track-and-hold row or the 33.5 dB of model SNDR. What would: input devices that
 stay saturated when overdriven, by a cascode on the input pairs or a higher output common mode at
 ss_hot; either changes the drawn array and its bias, and is left for the array's next revision.
+The decisions see much less of this compression than the hold node does, as the next note shows.
 
 Held value against the decisions at ss_hot
 ------------------------------------------
@@ -417,13 +418,17 @@ of -47.0 dBc on their 32 codes. The ladder taps are not the cause: tap 63 less t
 0.2 mV per volt of held signal at the strobe.
 
 What lies between the hold node and the decision is the preamps' memory of the sample before.
-A fit of the decided value against the held value, its cube and the previous held value leaves
-0.8 mV rms, against 8.6 mV without the previous value, and pulls toward the previous sample. At
-117 and 119 MHz consecutive samples lie 169 and 172 degrees apart, so each decision is made just
-after the preamps near its threshold were overdriven the other way. That pull saturates with the
-overdrive (the ``overdrive`` bench's 7.55 mV at ss_hot), so it is smaller in proportion for large
-samples: it lowers the gain and adds an expansive third order, which offsets most of the hold
-node's compression. The hold node alone therefore reads about 10 dB worse than what is decided.
+A fit of the decided value (read here through the ideal thresholds) against the held value, its
+cube and the previous held value leaves 0.8 mV rms, against 8.6 mV without the previous value, and the previous value pulls the decision
+toward itself, as in the ``overdrive`` bench (7.55 mV at ss_hot after a full-scale sample). At 117
+and 119 MHz consecutive samples lie 169 and 172 degrees apart, so each decision is made just after
+the preamps near its threshold were overdriven the other way, by about twice the sample. A pull
+that saturates with that overdrive is smaller in proportion for large samples, so it lowers the
+gain and adds an expansive third order, which is what the decided values show (gain 0.92 against
+0.97 at the hold node). It offsets most of the hold node's compression, and the hold node alone
+reads about 11 dB more HD3 than the decided value. One tone cannot split the memory from the
+present sample's own terms, because the previous sample is nearly the present one inverted, so
+the fit shows the cause and not the size of each part.
 
 The model now takes its front end where the decisions are made. Its T/H deck is the th bench
 with the 32-sample tone, which writes every latch input; the decided value of each strobe is
@@ -441,6 +446,34 @@ term, 35.94 dB with a linear pull of 7.55 mV per 417 mV of jump, and 32.94 dB wi
 rule out at this input. An input whose consecutive samples are close (a slow tone, or a mid-scale
 sample after a full-scale one) exercises the memory differently, and the model is not claimed
 there.
+
+With these inputs (``signoff sim`` on commit 9705e86, 2026-12-22, the four runs side by side on
+three cores that other work shared):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Figure
+     - CPU
+   * - ``make sine-slow`` (sndr_compare at ss_hot)
+     - transistors 36.61 dB, model 36.60 dB, 0.01 dB apart (1.67 dB with the hold node's HD3)
+     - 3,759 s
+   * - ``model_slow`` at ss_hot
+     - 35.10 dB (33.33 dB before), 10th percentile 34.41 dB
+     - 978 s
+   * - ``model_slow`` at ss_cold
+     - 35.81 dB (35.19 dB before), 10th percentile 35.15 dB
+     - 1,051 s
+   * - ``model_slow`` at ss_hot on a copy with the latch input pair at 1 um
+     - 32.40 dB, so the planted fault is caught
+     - 1,029 s
+
+The front end at ss_cold gives a gain of 0.970, HD2 -57.7 dBc and HD3 -47.8 dBc, again with an
+expansive third order (+0.14 per square volt), where the hold node read -47.4 dBc. At tt a copy of
+the th deck with the 32-sample tone (720 s of CPU) gives a decided HD3 of -81 dBc and a gain of
+1.004, against -45.1 dBc at the hold node. The model's T/H deck now simulates 182 ns rather than the
+th bench's 126 ns, 662 s of CPU at ss_hot in the copy above.
 
 Model runs under the planted latch fault
 ----------------------------------------

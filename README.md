@@ -90,11 +90,16 @@ configuration in the same run reports it).
 ![Fast-mode ramp at tt](doc/ramp_fast_tt.png) ![DNL at tt](doc/dnl_fast_tt.png)
 ![Preamp array layout](doc/outifa_preamp_array.png)
 
-Every row that is not met stands in `signoff/pending` with its best figure: model SNDR at ss_hot
-(33.33 dB against 33.5 dB, limited by the track-and-hold's HD3 there, which grows during the hold
-as the overdriven preamps' input devices enter triode), the track-and-hold's
+Every row that is not met stands in `signoff/pending` with its best figure: the track-and-hold's
 residue at the strobe, HD3 at ss_hot, bandwidth at the slow corners and bootstrap stress, the
 overdrive recovery at ss_hot with the drawn array, and four cases found at the crossings.
+
+Model SNDR at ss_hot, 33.33 dB in that run, came from the track-and-hold's HD3 read at the hold
+node, which the decisions do not see. The model now reads its front end at the latch inputs and
+gives 35.10 dB at ss_hot and 35.81 dB at ss_cold (`signoff sim signoff/outifa.toml model_slow` at
+each corner on commit 9705e86), and the planted latch fault takes ss_hot to 32.40 dB. At ss_hot
+the model lies 0.01 dB from the transistors on the same hold instants (`make sine-slow`, 36.60 and
+36.61 dB).
 
 ![Model spectrum at ss_hot](doc/model_spectrum_ss_hot.png)
 
@@ -113,7 +118,8 @@ for d_cosim and the layout). `make layout` draws the preamp array into build/lay
 the sign-off corners (bench/design.toml), `make offset-long` runs 200 mismatch samples of the
 slice at its worst corner, `make threshold-check` sets the model's threshold sigma against the
 clocked thresholds of the whole converter for two mismatch seeds at tt (about 2.5 hours of CPU),
-and `make plots` redraws the plots from the records of the last `make test`.
+`make sine-slow` compares the model with the transistors at ss_hot (about 80 CPU-minutes, which CI
+has no room for), and `make plots` redraws the plots from the records of the last `make test`.
 
 ## Tools
 
