@@ -51,6 +51,8 @@ def polynomial(samples, signal_bin, input_amplitude):
     linear part of the held sample, fitted to a coherent record in its own fundamental. The harmonics
     must fold away from the tone and from each other."""
     samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1 or not np.all(np.isfinite(samples)):
+        raise ValueError("the record is not one row of finite values")
     length = len(samples)
     bins = {order: spectrum.harmonic_bin(order, signal_bin, length) for order in (1, 2, 3)}
     if np.gcd(signal_bin, length) != 1 or not 0 < signal_bin < length / 2:

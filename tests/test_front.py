@@ -75,3 +75,12 @@ def test_latch_inputs_pair_the_outputs_of_the_interpolating_array():
     assert front.LATCH_INPUTS[61] == ("v(op61)", "v(on63)")
     assert front.LATCH_INPUTS[62] == ("v(op63)", "v(on63)")
     assert len(front.NODES) == 64
+
+
+def test_a_record_with_a_gap_is_refused():
+    y = tone(32, 15, 0.3)
+    y[7] = np.nan
+    with pytest.raises(ValueError):
+        front.polynomial(y, 15, 0.3565)
+    with pytest.raises(ValueError):
+        front.polynomial(np.vstack([y, y]), 15, 0.3565)
