@@ -97,7 +97,8 @@ without it. The preamp array is simulated from its
 extracted netlist; the other blocks are schematic with estimated wire loads. Corners: tt (1.2 V,
 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, 0 C), ff_cold (1.32 V, 0 C), with the passives'
 worst case on the slow corners and best case on the fast one. Mismatch figures use the kit's
-mismatch models with signoff's fixed seeds.
+mismatch models with signoff's fixed seeds. The model's figures come from later runs, which its
+section names.
 
 .. list-table:: Whole converter (``ramp_fast``, ``ramp_lp``)
    :header-rows: 1
