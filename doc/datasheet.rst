@@ -334,10 +334,11 @@ jitter or random phase. The transistors give 36.6 dB and the model 35.8 dB, 0.85
 against the 1.5 dB allowed (CI run of commit 52d1dbe). The transient runs in four parts of 32
 samples side by side, each after its own seven-cycle start-up with the tone advanced to where the
 whole record stands; the parts give the same 128 codes as one 137-cycle run (design notes).
-That figure predates the model's front end at the latch inputs. At ss_hot, where CI has no room for
-it (``make sine-slow`` on commit 9705e86, 2026-12-22), the transistors give 36.61 dB and the model
-36.60 dB on the same hold instants, 0.01 dB apart, against 34.93 dB for the model with the hold
-node's HD3.
+That figure predates the model's front end at the latch inputs, with which the model gives
+36.97 dB at tt, 0.35 dB above the transistors' 36.62 dB (``signoff sim signoff/outifa.toml
+sndr_compare --corner tt`` on commit 4979577, 2026-12-22). At ss_hot, where CI has no room for it
+(``make sine-slow`` on commit 9705e86, with the same model and circuits), the transistors give 36.61 dB and the model 36.60 dB on
+the same hold instants, 0.01 dB apart, against 34.93 dB for the model with the hold node's HD3.
 
 .. image:: model_spectrum_ss_hot.png
 

@@ -468,6 +468,9 @@ three cores that other work shared):
    * - ``model_slow`` at ss_hot on a copy with the latch input pair at 1 um
      - 32.40 dB, so the planted fault is caught
      - 1,029 s
+   * - sndr_compare at tt, afterwards and alone, on commit 4979577 (the same model and circuits)
+     - transistors 36.62 dB, model 36.97 dB, 0.35 dB apart (0.85 dB with the hold node's HD3)
+     - 4,461 s
 
 The front end at ss_cold gives a gain of 0.970, HD2 -57.7 dBc and HD3 -47.8 dBc, again with an
 expansive third order (+0.14 per square volt), where the hold node read -47.4 dBc. At tt a copy of

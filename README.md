@@ -99,7 +99,8 @@ node, which the decisions do not see. The model now reads its front end at the l
 gives 35.10 dB at ss_hot and 35.81 dB at ss_cold (`signoff sim signoff/outifa.toml model_slow` at
 each corner on commit 9705e86), and the planted latch fault takes ss_hot to 32.40 dB. At ss_hot
 the model lies 0.01 dB from the transistors on the same hold instants (`make sine-slow`, 36.60 and
-36.61 dB).
+36.61 dB), and at tt 0.35 dB (36.97 and 36.62 dB, `signoff sim signoff/outifa.toml sndr_compare
+--corner tt` on commit 4979577), where the table's run gave 0.85 dB.
 
 ![Model spectrum at ss_hot](doc/model_spectrum_ss_hot.png)
 
