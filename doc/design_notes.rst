@@ -653,6 +653,93 @@ from -37.2 to -38.2 dBc and the residue from 3.90 to 3.11 mV, so a clamp alone d
 -45 dBc of the track-and-hold row or the 33.5 dB of model SNDR. What would: input devices that
 stay saturated when overdriven, by a cascode on the input pairs or a higher output common mode at
 ss_hot; either changes the drawn array and its bias, and is left for the array's next revision.
+The decisions see much less of this compression than the hold node does, as the next note shows.
+
+Held value against the decisions at ss_hot
+------------------------------------------
+
+The model took its T/H distortion from the hold node at the strobe, -38.4 dBc of HD3 at ss_hot,
+while the codes of the converter's sine comparison at the same corner show -46.8 dBc (an ideal
+quantiser at that amplitude and phase gives -51.1 dBc). So the model gave 34.93 dB against the
+transistors' 36.61 dB on the same hold instants, and 33.3 dB against the 33.5 dB of the
+specification's model row.
+
+The short record was not the cause. The th deck was run at ss_hot with a 32-sample tone in bin 15
+(117.2 MHz, third harmonic in bin 13, second in bin 2) and with every preamp output and latch
+output saved (a copy of the composed deck, 662 s of CPU). The hold node at the strobe gives
+-38.2 dBc there, against -38.4 dBc in bin 9 of the 21-sample record. A cubic in the record's own
+fundamental fits the 21 held samples to 0.71 mV rms, against 3.0 mV for the sine alone, and a term
+for a drift of the tone's amplitude takes nothing more out. The hold node does compress, with a
+third-order coefficient of -0.39 per square volt.
+
+The decisions see something else. At each strobe the latch inputs cross zero between two latches,
+and the input that the array would need at DC to give the same two latch inputs (each latch's
+threshold and slope from the array's DC deck at ss_hot) is the value that the converter decides on.
+On that value the same record gives HD3 of -49.7 dBc, a third-order coefficient of +0.12 per square
+volt, expansive rather than compressive, and a gain of 0.92. The th deck's own 63 latches give HD3
+of -47.0 dBc on their 32 codes. The ladder taps are not the cause: tap 63 less tap 1 moves by
+0.2 mV per volt of held signal at the strobe.
+
+What lies between the hold node and the decision is the preamps' memory of the sample before.
+A fit of the decided value (read here through the ideal thresholds) against the held value, its
+cube and the previous held value leaves 0.8 mV rms, against 8.6 mV without the previous value, and the previous value pulls the decision
+toward itself, as in the ``overdrive`` bench (7.55 mV at ss_hot after a full-scale sample). At 117
+and 119 MHz consecutive samples lie 169 and 172 degrees apart, so each decision is made just after
+the preamps near its threshold were overdriven the other way, by about twice the sample. A pull
+that saturates with that overdrive is smaller in proportion for large samples, so it lowers the
+gain and adds an expansive third order, which is what the decided values show (gain 0.92 against
+0.97 at the hold node). It offsets most of the hold node's compression, and the hold node alone
+reads about 11 dB more HD3 than the decided value. One tone cannot split the memory from the
+present sample's own terms, because the previous sample is nearly the present one inverted, so
+the fit shows the cause and not the size of each part.
+
+The model now takes its front end where the decisions are made. Its T/H deck is the th bench
+with the 32-sample tone, which writes every latch input; the decided value of each strobe is
+fitted as y = x + a2 x^2 + a3 x^3 in its own fundamental, which gives the front end's gain, a2 and
+a3 with their signs. The thresholds are the array's nominal DC thresholds from the same corner,
+so its static INL is in the model and not in the polynomial. The latches are read at the strobe's
+midpoint, because the StrongARM's tail turns on there; read 0.1 ns earlier, HD3 is 2.6 dB higher.
+
+No separate previous-sample term is added. The decided values already hold the preamps' memory
+as it acts when consecutive samples are nearly opposite, the case of the specification's row, and
+the overdrive bench's term added on top would count it twice. How much it could move the figure
+was checked with the ss_hot front end and no mismatch (median of 64 phases): 36.16 dB without a
+term, 35.94 dB with a linear pull of 7.55 mV per 417 mV of jump, and 32.94 dB with a pull of
+7.55 mV that saturates at once. The last would give HD3 of about -41 dBc, which the decided values
+rule out at this input. An input whose consecutive samples are close (a slow tone, or a mid-scale
+sample after a full-scale one) exercises the memory differently, and the model is not claimed
+there.
+
+With these inputs (``signoff sim`` on commit 9705e86, 2026-12-22, the four runs side by side on
+three cores that other work shared):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Figure
+     - CPU
+   * - ``make sine-slow`` (sndr_compare at ss_hot)
+     - transistors 36.61 dB, model 36.60 dB, 0.01 dB apart (1.67 dB with the hold node's HD3)
+     - 3,759 s
+   * - ``model_slow`` at ss_hot
+     - 35.10 dB (33.33 dB before), 10th percentile 34.41 dB
+     - 978 s
+   * - ``model_slow`` at ss_cold
+     - 35.81 dB (35.19 dB before), 10th percentile 35.15 dB
+     - 1,051 s
+   * - ``model_slow`` at ss_hot on a copy with the latch input pair at 1 um
+     - 32.40 dB, so the planted fault is caught
+     - 1,029 s
+   * - sndr_compare at tt, afterwards and alone, on commit 4979577 (the same model and circuits)
+     - transistors 36.62 dB, model 36.97 dB, 0.35 dB apart (0.85 dB with the hold node's HD3)
+     - 4,461 s
+
+The front end at ss_cold gives a gain of 0.970, HD2 -57.7 dBc and HD3 -47.8 dBc, again with an
+expansive third order (+0.14 per square volt), where the hold node read -47.4 dBc. At tt a copy of
+the th deck with the 32-sample tone (720 s of CPU) gives a decided HD3 of -81 dBc and a gain of
+1.004, against -45.1 dBc at the hold node. The model's T/H deck now simulates 182 ns rather than the
+th bench's 126 ns, 662 s of CPU at ss_hot in the copy above.
 
 Model runs under the planted latch fault
 ----------------------------------------
