@@ -388,7 +388,8 @@ longer has since the array was drawn, so the T/H rows and the model's T/H inputs
 loads the converter does not have. The bias, T/H, ladder, array, latches and the top level's
 wiring estimates are now one generated subcircuit, outifa_front, which outifa_adc instantiates
 with the clock generator and the encoder, and the th and overdrive benches with the clock
-generator. The clock generator stays at the top, where the ramps read the current of its devices.
+generator. The clock generator stays at the top level on a supply pin of its own (cvdd), from which
+the ramps read its power.
 The converter's flattened netlist, every device with its nodes and values and the front end's
 level taken out of the instance names, is the same 2,907 lines before and after.
 

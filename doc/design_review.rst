@@ -204,3 +204,84 @@ review.
      - minor
      - .ci/run installs it, as it does make and python3-venv.
      - CI on a clean clone
+
+Review of the drawn array, the model and the encoder
+----------------------------------------------------
+
+The landings up to commit 30d2e73 drew the preamp array, added the error and noise model, the
+transistor sine comparison and the encoder's bench and flow. They were reviewed by reading the
+netlists, benches, layout script, model and notes against the kit's extraction rules, with one
+run of the sine comparison at ss_hot. Its measurement scripts were again run on records with
+known answers that the project had not seen: 30 of 31 verdicts were right, and a DC sweep written
+from the top of the range down was refused (L6).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R12
+     - The array's supplies ran on two 0.8 um metal3 tracks a rail, pinned at the left end.
+       Extracted with resistance, avss rose 44 mV and avdd fell 49 mV inside the array at
+       ss_hot and the array gain fell from 2.69 to 2.39. Every bench used the capacitance-only
+       netlist.
+     - major
+     - avdd and avss on 30 um TopMetal2 straps over TopMetal1 straps the whole length of the
+       array, joined to the slot rails by a via stack in every slot, with the pins on the straps
+       at the middle of the array (Magic's resistance extraction feeds a net from one label).
+       The array's own configuration simulates the resistance-extracted netlist, in which only
+       the nets that carry no DC current are merged: rail drop 1.7 to 2.6 mV and tail spread
+       0.30 to 0.42% over the corners. On the converter's DC sweep at ss_hot the resistance
+       moves DNL by 0.009 LSB, so the full-chip benches keep the capacitance-only netlist. The
+       output common mode (0.67 V at ss_hot) and the overdrive recovery with the drawn array are
+       still open.
+     - ``array_rail_drop`` and ``array_tail_spread`` (the project's own) at every corner;
+       ``array_dnl`` and ``array_dnl_corners`` on the same netlist; the planted fault
+       ``layout_avss_strap_cut``; open rows in ``signoff/pending``
+   * - R13
+     - The model took the track-and-hold's HD3 (-38.4 dBc) from the hold node on a 21-sample
+       record at ss_hot, while the codes showed -46.8 dBc, so model SNDR missed 33.5 dB there
+       and lay 1.67 dB below the transistors.
+     - major
+     - The hold node does compress, but the latches decide on the held value less most of that
+       compression, as the preamps' memory of the nearly opposite previous sample offsets it.
+       The model now takes the front end's gain and polynomial where the decisions are made, at
+       the latch inputs referred back through the array's DC thresholds, on a 32-sample tone in
+       bin 15, and the array's own thresholds. Model SNDR 35.10 dB at ss_hot and 35.81 dB at
+       ss_cold; at ss_hot the model lies 0.01 dB from the transistors (36.60 against 36.61 dB).
+     - ``model_sndr`` at both slow corners; ``model_agreement`` at tt; ``make sine-slow``,
+       recorded in the design notes
+   * - R14
+     - At ss_cold slow latch decisions overlap the next sample's arrival at the preamps.
+     - minor
+     - None needed: at ss_cold a sample 1 mV above threshold 31 is decided the same way in
+       571 to 578 ps whether the next sample is equal or at either end of the range.
+     - ``overdrive`` with ``next=1`` at ss_cold, recorded in the design notes
+   * - R15
+     - The T/H's stress row measured xm13 at the terminals of its first version and listed
+       every device's pairs by hand; xm13 reached 1.35 V gate-source at ss_hot.
+     - major
+     - ``th_post`` takes every terminal pair of every device of outifa_th from the netlist. The
+       bootstrap was changed (pass_p pulled to AVDD in hold, a cascode on the turn-on device, a
+       30 fF kick capacitor, wider phase inverters): 1.23 to 1.30 V at tt and the slow corners.
+       At ff_cold coupling overshoots on the clock edges still put 1.40 V on xlbp, and phi
+       itself overshoots AVDD by 24 mV, so the row stays open.
+     - ``th_bootstrap_peak`` (the project's own) at every corner; open in ``signoff/pending``
+   * - R16
+     - The th bench loaded the hold nodes and eqb with 100 fF each that the converter no
+       longer had.
+     - minor
+     - The bias, T/H, ladder, array, latches and the top level's wiring are one subcircuit,
+       outifa_front, shared by outifa_adc and the th and overdrive benches.
+     - ``th`` and the converter's benches on the same netlist; a test that outifa_adc is
+       generated
+   * - L6
+     - dnl_post refused a DC sweep written from the top of the range down.
+     - minor
+     - A sweep that falls from its first row to its last is read in rising order; one that
+       turns back is refused.
+     - tests of model/dnl_post.py in both directions
