@@ -7,9 +7,15 @@ LATCH_INPUTS = [(f"v(op{k - 1 + k % 2})", f"v(on{k + 1 - k % 2})") for k in rang
 NODES = sorted({node for pair in LATCH_INPUTS for node in pair}, key=lambda node: (int(node[4:-1]), node))
 
 
-def latch_inputs(record, instants):
+def probe(node, instance=""):
+    """The name of a node such as v(op1) as seen from the level above an instance."""
+    return f"v({instance}.{node[2:]}" if instance else node
+
+
+def latch_inputs(record, instants, instance=""):
     """Differential input of every latch at each instant, one row a sample."""
-    return np.column_stack([np.interp(instants, record.scale, record[p] - record[n]) for p, n in LATCH_INPUTS])
+    return np.column_stack([np.interp(instants, record.scale, record[probe(p, instance)] - record[probe(n, instance)])
+                            for p, n in LATCH_INPUTS])
 
 
 def decision_values(inputs, thresholds, slopes):

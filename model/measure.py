@@ -20,6 +20,8 @@ PERIOD = 4e-9
 FRONT_SAMPLES = 32
 FRONT_BIN = 15
 FRONT_SETTLE = 2
+# the latch inputs lie inside the front end that the T/H bench shares with the converter
+FRONT_INSTANCE = "xfront"
 
 
 def corner_temperature():
@@ -41,8 +43,11 @@ def front_body():
     fields = body[runs[0]].split()
     fields[2] = f"{front_first(body) + (FRONT_SAMPLES + 1) * PERIOD:g}"
     body[runs[0]] = " ".join(fields)
-    body[saves[0]] += " " + " ".join(front.NODES)
-    body.insert(ends[0], "wrdata front.dat v(strobe) " + " ".join(front.NODES))
+    if not any(line.split()[:1] == [FRONT_INSTANCE] and line.split()[-1] == "outifa_front" for line in body):
+        raise decks.SimulationError(f"the T/H deck has no front end {FRONT_INSTANCE} of outifa_front")
+    nodes = [front.probe(node, FRONT_INSTANCE) for node in front.NODES]
+    body[saves[0]] += " " + " ".join(nodes)
+    body.insert(ends[0], "wrdata front.dat v(strobe) " + " ".join(nodes))
     return body
 
 
@@ -60,7 +65,8 @@ def th_run(folder):
     latch inputs at each strobe of its tone."""
     body = front_body()
     log = decks.run(folder, "th", decks.compose(body[0], body[1:]))
-    record = records.read(Path(folder) / "front.dat", ["v(strobe)", *front.NODES], scale="time")
+    nodes = [front.probe(node, FRONT_INSTANCE) for node in front.NODES]
+    record = records.read(Path(folder) / "front.dat", ["v(strobe)", *nodes], scale="time")
     # strobed() of the time scale itself gives the edges, checked one period apart
     edges = th_post.strobed(record.scale, record.scale, record["v(strobe)"], front_first(body), PERIOD,
                             FRONT_SAMPLES)
@@ -69,7 +75,7 @@ def th_run(folder):
     return {
         "th_pole_hz": bandwidth,
         "hold_capacitance_f": 1 / (2 * np.pi * bandwidth * (ron + SOURCE_RESISTANCE)),
-        "latch_inputs": front.latch_inputs(record, edges),
+        "latch_inputs": front.latch_inputs(record, edges, FRONT_INSTANCE),
         "amplitude_v": 2 * deck_parameter(body, "amplitude"),
     }
 

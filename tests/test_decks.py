@@ -129,7 +129,8 @@ def test_the_front_record_runs_a_longer_tone_and_writes_every_latch_input():
     assert float(run.split()[2]) == pytest.approx(42.2e-9 + 2 * 4e-9 + 33 * 4e-9)
     assert measure.front_first(body) == pytest.approx(50.2e-9)
     written = next(line for line in body if line.startswith("wrdata front.dat"))
-    assert "v(op63)" in written.split() and "v(on1)" in written.split() and "v(op0)" not in written.split()
+    fields = written.split()
+    assert "v(xfront.op63)" in fields and "v(xfront.on1)" in fields and "v(xfront.op0)" not in fields
     assert body.index(written) == body.index(".endc") - 1
 
 
@@ -137,7 +138,8 @@ def test_a_th_deck_without_its_tone_parameter_or_run_is_refused(tmp_path, monkey
     lines = decks.flatten(measure.BENCH / "th.sp")
     for broken in ([line.replace("fin=", "tone=") for line in lines],
                    [line for line in lines if not line.startswith("tran ")],
-                   [line.replace("vinpsine", "vinp_sine") for line in lines]):
+                   [line.replace("vinpsine", "vinp_sine") for line in lines],
+                   [line.replace("xfront ", "xfrontend ") for line in lines]):
         (tmp_path / "th.sp").write_text("\n".join(broken) + "\n")
         monkeypatch.setattr(measure, "BENCH", tmp_path)
         with pytest.raises(decks.SimulationError):

@@ -84,3 +84,8 @@ def test_a_record_with_a_gap_is_refused():
         front.polynomial(y, 15, 0.3565)
     with pytest.raises(ValueError):
         front.polynomial(np.vstack([y, y]), 15, 0.3565)
+
+
+def test_probe_inside_an_instance():
+    assert front.probe("v(op1)", "xfront") == "v(xfront.op1)"
+    assert front.probe("v(on63)") == "v(on63)"
