@@ -36,8 +36,11 @@ crossings that those corners leave out:
 
 The corners are in bench/design.toml, which includes the sign-off configuration, and
 ``make crossings`` runs them. The figures below come from ``signoff sim bench/design.toml BENCH
---corner CORNER --samples 0`` on the circuits of commit 7ab45af, with the drawn array from its
-extracted netlist, on 2026-12-21. ``bias_startup`` also runs at 0 and 85 C at every corner.
+--corner CORNER --samples 0``, with the drawn array from its extracted netlist. The track-and-hold,
+overdrive, DC, slice and mode benches were run again on commit 99252a1 (2026-12-22), after the
+array's supply grid, the bootstrap and the shared front end changed and the slice benches took the
+present clock generator's timing; ``bias_startup`` and ``clkgen``, whose circuits did not change,
+are from commit 7ab45af (2026-12-21). ``bias_startup`` also runs at 0 and 85 C at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -63,10 +66,10 @@ extracted netlist, on 2026-12-21. ``bias_startup`` also runs at 0 and 85 C at ev
      - 3.07 and 3.57
      - 3.63 and 4.90
    * - ``slice_offset``: hysteresis, fast mode (mV)
-     - -0.05
-     - -0.05
-     - -0.05
      - -0.08
+     - -0.08
+     - -0.08
+     - -0.05
    * - ``dc_fast``: output common mode (V), array gain
      - 0.633, 1.57
      - 0.761, 3.15
@@ -78,25 +81,35 @@ extracted netlist, on 2026-12-21. ``bias_startup`` also runs at 0 and 85 C at ev
      - **0.186**
      - 0.071
    * - ``overdrive``: shift (mV, limit 1.25)
-     - **2.45**
-     - **2.02**
-     - **8.54**
-     - 0.24
+     - **2.87**
+     - **2.84**
+     - **10.40**
+     - 0.33
    * - ``clkgen``: crossing and skew (ps)
      - 7.8 and 5.2
      - **stopped**
      - 4.5 and 3.8
      - 4.7 and 5.0
    * - ``th``: residue (mV), HD3 (dBc)
-     - 1.38, -48.1
-     - **refused**
-     - **refused**
-     - 3.14, -47.5
+     - 3.36, -42.4
+     - 4.62, -40.5
+     - 4.77, -38.7
+     - 0.17, -63.7
    * - ``th``: crossing (ps), reopening (ps), hold (ns)
-     - 9.1, 176, 1.92
-     - **refused**
-     - **refused**
-     - 5.8, 268, 1.89
+     - **10.15**, 179, 1.92
+     - 2.81, 226, 1.91
+     - 6.58, 196, 1.93
+     - 7.59, 270, 1.89
+   * - ``th``: largest voltage across a T/H device (V, limit 1.32)
+     - 1.14
+     - 1.24
+     - 1.19
+     - **1.40**
+   * - ``th``: track bandwidth (MHz)
+     - 463
+     - 512
+     - 440
+     - 600
 
 Four findings stand open and are listed in ``signoff/pending``:
 
@@ -104,16 +117,18 @@ Four findings stand open and are listed in ``signoff/pending``:
   preamp loads rises as the rppd sheet resistance falls. With the passives at their best case
   and hot devices at 1.08 V, the preamp output common mode falls to 0.63 V, the input pairs
   leave saturation at the 1.0 V end of the range, and the array gain falls to 1.6 to 2.5. The
-  edge DNL then misses its 0.1 LSB, the overdrive shift reaches 2.5 and 8.5 mV, and the slice
+  edge DNL then misses its 0.1 LSB, the overdrive shift reaches 2.9 and 10.4 mV, and the slice
   gain falls to 1.8 in low-power mode, which raises the latch's share of the slice offset.
-- At ss_cold_bcs the common mode and gain hold, but the overdrive shift is 2.0 mV. The track
+- At ss_cold_bcs the common mode and gain hold, but the overdrive shift is 2.8 mV. The track
   delay of the clock generator is an rppd and cap_cmim pair, which is shorter with the passives
   at their best case, and the equaliser closes from a delayed strobe until the track phase, so
   its window is probably too short there. This was not run further. A load common mode held
   by a replica of the load, or a tail current that follows the resistors, would remove it.
 - At ss_cold_bcs the clock generator bench stopped with a time step too small at node selb
   (the low-power select NAND) 3.7 ns into the run.
-- At ss_cold_bcs and ss_hot_bcs the ``th`` record was refused, because its best-fit tone lay
-  0.0023 and 0.0039 of a bin off its bin, where the sign-off corners stay within 0.002. The
-  held output there carries memory from the sample before, which the short coherent record
-  does not resolve.
+- At ff_hot_low phi and phib cross 10.15 ps apart at the track-and-hold, against 10 ps.
+
+The ``th`` record that was refused at ss_cold_bcs and ss_hot_bcs, its tone 0.0023 and 0.0039 of
+a bin off its bin, is accepted on the converter's own loads through the shared front end. Its
+residue, HD3 and bandwidth miss their rows there as they do at the slow sign-off corners, and the
+largest device voltage misses at ff_cold_wcs as it does at ff_cold.
