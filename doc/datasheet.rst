@@ -400,9 +400,19 @@ The preamp array, the core of the macro, is drawn: 32 preamps and two end dummie
 preamps wide, at a 26 um pitch, with common-centroid input pairs, dummy devices closing each
 row, the averaging and termination resistors, and the ladder taps in order along one edge. It
 measures about 1,072 um x 130 um, 139,230 um2 (``signoff run signoff/outifa_preamp_array.toml``
-on 2026-12-21). Its extracted netlist (capacitance only, parallel fingers merged) replaces the
-schematic in every bench that holds the array. The other blocks are schematic, with estimated
-wire loads.
+on 2026-12-21). avdd and avss run on 30 um TopMetal2 straps over TopMetal1 straps the whole length
+of the array, joined to every slot's metal3 rails by a via stack, and are labelled once each on
+their strap at the middle of the array. The top level should join the straps along their length.
+
+The array's own configuration simulates its extraction with the wiring's resistance, in which
+the nets that carry no DC current (inputs, taps, mode, equaliser) are merged to one node each.
+There the worst avdd drop plus avss rise is 1.7 to 2.6 mV and the tail currents per unit width
+spread by 0.30 to 0.42% over the corners (``signoff sim signoff/outifa_preamp_array.toml array_dc
+--samples 0``, each corner, 2026-12-22). The converter's benches use the capacitance-only
+extraction, with parallel fingers merged: on the converter's DC sweep at ss_hot the resistance
+moves DNL from 0.1156 to 0.1244 LSB and the array gain from 2.693 to 2.647 (``signoff sim
+signoff/outifa.toml dc_fast --corner ss_hot --samples 0`` with each netlist, 2026-12-22). The other
+blocks are schematic, with estimated wire loads.
 
 .. image:: outifa_preamp_array.png
 
@@ -411,9 +421,9 @@ Not run
 
 Only the preamp array is drawn; the track-and-hold, ladder, latches, bias and clock generator
 are schematic with estimated wire loads, and the encoder's routed block gives only its pin loads
-to the full-chip decks, which run its RTL under d_cosim. Wire resistance in the array is not
-extracted, so IR drop and electromigration are not checked, and the array has no LEF, antenna or
-density check. Low-power mode has no overdrive bench and no model. The model's comparator noise
+to the full-chip decks, which run its RTL under d_cosim. The array's supply drop is checked on
+its own configuration only, the full-chip benches see its capacitance alone, and electromigration,
+LEF, antenna and density are not checked. Low-power mode has no overdrive bench and no model. The model's comparator noise
 is an estimate from ``.noise``, and the model's threshold sigma has been set against clocked
 thresholds of the whole converter only at tt and for two seeds (``make threshold-check``: 2.26 mV
 clocked, 1.81 to 3.02 mV at 95%, against the model's 2.39 mV, 2026-12-21). Full linearity from a

@@ -931,3 +931,15 @@ temporary copy of ``ramp_lp``, 2026-12-21) a largest step of 1 ns accepted 4,613
 against 4,916 and took about 7% less CPU time, with the same codes and the supply power moved
 from 3.7405 to 3.7417 mW. The clock edges every 2 ns bound the step more than the largest step
 does, so the saving was too small to pay for a moved figure, and the step stays at 250 ps.
+
+Model on the shared front end
+-----------------------------
+
+The model's T/H deck, written while the th bench still instantiated the array and latches at its
+own level, saved the latch inputs as ``v(op1)`` and the like. Once the bench took them through the
+shared front end they lay inside ``xfront``, and ``model_slow`` at ss_hot stopped with "no such
+vector on1" (``signoff sim signoff/outifa.toml model_slow --corner ss_hot --samples 0`` on commit
+99252a1). The model now names the front end's instance, refuses a T/H deck without it, and reads
+the latch inputs inside it: 34.98 dB at ss_hot (the same command on commit a1bb40c, 1,039 s of
+CPU, 638 s of wall time), against 35.10 dB on the front end before the bootstrap, load and supply
+grid changes.
