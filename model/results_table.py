@@ -85,7 +85,7 @@ def rows(run):
         for name, line in zip(names, lines):
             cells = [cell.strip() for cell in line.strip("|").split(" | ")]
             row = specs[name]
-            if cells[0] != row.get("about", name):
+            if cells[0].replace("\\|", "|") != row.get("about", name):
                 raise ValueError(f"{folder}: the table row {cells[0]!r} is not row {name}")
             bench = row["figure"].split(".")[0]
             found.append("| " + " | ".join(cells[:5] + [netlist(data, bench), status(cells[7])]) + " |")

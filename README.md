@@ -37,50 +37,52 @@ with the passives' worst case on the slow corners and best case on the fast one.
 (doc/datasheet.rst) gives ports, timing and the block figures, and doc/crossings.rst the runs
 at the crossings of the operating ranges.
 
-| Row | Limit | Worst | Unit | Where | Status |
-|---|---|---|---|---|---|
-| Codes seen, fast-mode 128-sample ramp, typical (transistors) | at least 64 | 64 | codes | tt | met on the schematic |
-| Codes seen, fast-mode 128-sample full-scale ramp, every corner (transistors) | at least 64 | 64 | codes | tt | met on the schematic |
-| First code, low-power 40-sample ramp (transistors) | at most 0 | 0 | code | tt | met on the schematic |
-| Last code, low-power 40-sample ramp (transistors) | at least 63 | 63 | code | tt | met on the schematic |
-| Decreasing steps, low-power 40-sample ramp (transistors) | at most 0 | 0 | steps | tt | met on the schematic |
-| Largest \|DNL\|, fast mode, 10 mismatch samples, every corner (extracted array once drawn) | at most 0.5 | 0.30408 | LSB | ss_hot sample 4 | met on the schematic |
-| Largest \|DNL\|, low-power mode, 10 mismatch samples, typical | at most 0.5 | 0.18454 | LSB | tt sample 3 | met on the schematic |
-| Largest \|DNL\| within 0.3 LSB, fast mode (stretch) | at most 0.3 | 0.30408 | LSB | ss_hot sample 4 | missed on the schematic (stretch) |
-| Input-referred offset sigma of one slice before averaging, both modes (transistors) | at most 4 | 3.261 | mV | ff_cold mode=1, sigma of 30 samples | met on the schematic |
-| Model SNDR, fast mode, input at 61/128 of the clock, -1 dBFS, slow corners | at least 33.5 | 33.33 | dB | ss_hot | missed on the schematic |
-| Model SNDR of at least 35.5 dB (stretch) | at least 35.5 | 33.33 | dB | ss_hot | missed on the schematic (stretch) |
-| \|model - transistor\| SNDR, 128-sample coherent record, typical, fast mode | at most 1.5 | 0.85123 | dB | tt | met on the schematic |
-| Analog-supply power, fast mode, typical (transistors) | at most 14 | 13.584 | mW | tt | met on the schematic |
-| Analog-supply power, low-power mode, typical (transistors) | at most 4 | 3.7479 | mW | tt | met on the schematic |
-| Bias core current after a supply ramp from 0 V, at 0 and 85 C, every corner | at least 10 | 15.623 | uA | ss_hot temp=0 | met on the schematic |
-| Encoder self-checking bench against the model | at most 0 | 0 | mismatches | tt | met |
-| Unknown output bits after reset in Icarus | at most 0 | 0 | bits | tt | met |
-| Worst setup slack at 250 MHz, slow and fast corners, 5% derate | at least 0 | 0.6622 | ns | tt | met |
-| Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.1826 | ns | tt | met |
-| Violations left after detailed routing | at most 0 | 0 | violations | tt | met |
-| Largest \|DNL\| of the two steps at each end, fast mode, no mismatch (schematic) | at most 0.1 | 0.022623 | LSB | tt | met on the schematic |
-| Largest \|DNL\| of the two steps at each end, low-power mode, no mismatch (schematic) | at most 0.1 | 0.041959 | LSB | tt | met on the schematic |
-| Core current 2 us after AVDD reaches 1.08 V, against its final value | at least -2, at most 2 | -0.00076627 | % | ss_hot temp=85 | met on the schematic |
-| Input-referred shift of a preamp zero crossing after a full-scale overdrive in the sample before, fast mode | at least -1.25, at most 1.25 | 7.5476 | mV | ss_hot | missed on the schematic |
-| Half the distance between the slice switching points reached from below and from above, input-referred, both modes (transistors) | at least -0.3, at most 0.3 | -0.078125 | mV | tt mode=1 | met on the schematic |
-| Track-and-hold HD3 at 119 MHz, -1 dBFS, read at the strobe on the chip's own clock generator and loads (schematic) | at most -45 | -38.416 | dBc | ss_hot | missed on the schematic |
-| Held difference at the strobe, -0.4 to +0.4 V, less its straight line, on the chip's own clock generator and loads (schematic) | at most 1 | 4.6205 | mV | ss_hot | missed on the schematic |
-| Time between the phi and phib crossings at the hold and track edges, in the track-and-hold bench (schematic) | at most 10 | 7.09 | ps | ss_hot | met on the schematic |
-| Strobe to the start of tracking, so the hold ends after the latches regenerate (schematic) | at least 150 | 181.55 | ps | ff_cold | met on the schematic |
-| Hold edge to the strobe, fast mode (schematic) | at least 1.7 | 1.8468 | ns | ss_cold | met on the schematic |
-| Largest gate-source, gate-drain or drain-source voltage of any bootstrap device or switch, and across the boost capacitor (schematic) | at most 1.32 | 1.4993 | V | ss_hot | missed on the schematic |
-| Track bandwidth with the 50 ohm source and the array load (schematic) | at least 700 | 456.23 | MHz | ss_hot | missed on the schematic |
-| Time between the phi and phib crossings, fast mode (schematic) | at most 10 | 5.955 | ps | ss_hot | met on the schematic |
-| Time between the phi and phib crossings, low-power mode (schematic) | at most 10 | 6.48 | ps | ss_hot | met on the schematic |
-| Strobe skew over the 67 latch clock inputs along the estimated strobe line, fast mode (schematic) | at most 20 | 5.53 | ps | ff_cold | met on the schematic |
-| Strobe skew over the 67 latch clock inputs along the estimated strobe line, low-power mode (schematic) | at most 20 | 5.54 | ps | ff_cold | met on the schematic |
-| Bias core current 2 us after AVDD reaches its level, supply ramps of 100 ns and 1 ms | at least 10 | 15.623 | uA | ss_hot temp=0 tramp=100n | met on the schematic |
-| Core current 2 us after AVDD reaches its level against its final value, supply ramps of 100 ns and 1 ms | at least -2, at most 2 | -0.00076627 | % | ss_hot temp=85 tramp=100n | met on the schematic |
-| Bias and array supply current 2 us after the mode pin falls, against its settled value | at least -2, at most 2 | 0 | % | tt | met on the schematic |
-| Bias and array supply current 2 us after the mode pin rises, against its settled value | at least -2, at most 2 | 0 | % | tt | met on the schematic |
-| Largest \|DNL\| from the latch-input zero crossings of a DC sweep of the extracted preamp array with its ladder, fast mode, 10 mismatch samples | at most 0.5 | 0.15288 | LSB | tt sample 7 | met |
-| Largest \|DNL\| from the latch-input zero crossings of a DC sweep of the extracted array, fast mode, 10 mismatch samples at the slow and fast corners | at most 0.5 | 0.29983 | LSB | ss_hot sample 4 | met |
+| Row | Limit | Worst | Unit | Where | Netlist | Status |
+|---|---|---|---|---|---|---|
+| Codes seen, fast-mode 128-sample ramp, typical (transistors) | at least 64 | 64 | codes | tt | schematic, extracted array (C) | met |
+| Codes seen, fast-mode 128-sample full-scale ramp, every corner (transistors) | at least 64 | 64 | codes | tt | schematic, extracted array (C) | met |
+| First code, low-power 40-sample ramp (transistors) | at most 0 | 0 | code | tt | schematic, extracted array (C) | met |
+| Last code, low-power 40-sample ramp (transistors) | at least 63 | 63 | code | tt | schematic, extracted array (C) | met |
+| Decreasing steps, low-power 40-sample ramp (transistors) | at most 0 | 0 | steps | tt | schematic, extracted array (C) | met |
+| Largest \|DNL\|, fast mode, 10 mismatch samples, every corner (extracted array once drawn) | at most 0.5 | 0.26948 | LSB | ss_hot sample 8 | schematic, extracted array (C) | met |
+| Largest \|DNL\|, low-power mode, 10 mismatch samples, typical | at most 0.5 | 0.15972 | LSB | tt sample 9 | schematic, extracted array (C) | met |
+| Largest \|DNL\| within 0.3 LSB, fast mode (stretch) | at most 0.3 | 0.26948 | LSB | ss_hot sample 8 | schematic, extracted array (C) | met (stretch) |
+| Input-referred offset sigma of one slice before averaging, both modes (transistors) | at most 4 | 3.4843 | mV | ff_cold mode=1, sigma of 30 samples | schematic | met |
+| Model SNDR, fast mode, input at 61/128 of the clock, -1 dBFS, slow corners | at least 33.5 | 34.985 | dB | ss_hot | schematic, extracted array (C) | met |
+| Model SNDR of at least 35.5 dB (stretch) | at least 35.5 | 34.985 | dB | ss_hot | schematic, extracted array (C) | missed (stretch) |
+| \|model - transistor\| SNDR, 128-sample coherent record, typical, fast mode | at most 1.5 | 0.1648 | dB | tt | schematic, extracted array (C) | met |
+| Analog-supply power, fast mode, typical (transistors) | at most 14 | 13.605 | mW | tt | schematic, extracted array (C) | met |
+| Analog-supply power, low-power mode, typical (transistors) | at most 4 | 3.7534 | mW | tt | schematic, extracted array (C) | met |
+| Bias core current after a supply ramp from 0 V, at 0 and 85 C, every corner | at least 10 | 15.623 | uA | ss_hot temp=0 | schematic | met |
+| Encoder self-checking bench against the model | at most 0 | 0 | mismatches | tt | RTL in Icarus | met |
+| Unknown output bits after reset in Icarus | at most 0 | 0 | bits | tt | RTL in Icarus | met |
+| Worst setup slack at 250 MHz, slow and fast corners, 5% derate | at least 0 | 0.6622 | ns | tt | routed encoder, stock flow | met |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.1826 | ns | tt | routed encoder, stock flow | met |
+| Violations left after detailed routing | at most 0 | 0 | violations | tt | routed encoder, stock flow | met |
+| Largest \|DNL\| of the two steps at each end, fast mode, no mismatch (schematic) | at most 0.1 | 0.022623 | LSB | tt | schematic, extracted array (C) | met |
+| Largest \|DNL\| of the two steps at each end, low-power mode, no mismatch (schematic) | at most 0.1 | 0.041959 | LSB | tt | schematic, extracted array (C) | met |
+| Core current 2 us after AVDD reaches 1.08 V, against its final value | at least -2, at most 2 | -0.00076627 | % | ss_hot temp=85 | schematic | met |
+| Input-referred shift of a preamp zero crossing after a full-scale overdrive in the sample before, fast mode | at least -1.25, at most 1.25 | 9.5457 | mV | ss_hot | schematic, extracted array (C) | missed |
+| Half the distance between the slice switching points reached from below and from above, input-referred, both modes (transistors) | at least -0.3, at most 0.3 | -0.14062 | mV | ss_hot mode=1 | schematic | met |
+| Track-and-hold HD3 at 119 MHz, -1 dBFS, read at the strobe on the chip's own clock generator and loads (schematic) | at most -45 | -38.407 | dBc | ss_hot | schematic, extracted array (C) | missed |
+| Held difference at the strobe, -0.4 to +0.4 V, less its straight line, on the chip's own clock generator and loads (schematic) | at most 1 | 4.4916 | mV | ss_hot | schematic, extracted array (C) | missed |
+| Time between the phi and phib crossings at the hold and track edges, in the track-and-hold bench (schematic) | at most 10 | 7.2 | ps | ff_cold | schematic, extracted array (C) | met |
+| Strobe to the start of tracking, so the hold ends after the latches regenerate (schematic) | at least 150 | 182.35 | ps | ff_cold | schematic, extracted array (C) | met |
+| Hold edge to the strobe, fast mode (schematic) | at least 1.7 | 1.8467 | ns | ss_cold | schematic, extracted array (C) | met |
+| Largest gate-source, gate-drain or drain-source voltage of any device of the track-and-hold, and across each of its capacitors (schematic) | at most 1.32 | 1.4002 | V | ff_cold | schematic, extracted array (C) | missed |
+| Track bandwidth with the 50 ohm source and the array load (schematic) | at least 700 | 453.75 | MHz | ss_hot | schematic, extracted array (C) | missed |
+| Time between the phi and phib crossings, fast mode (schematic) | at most 10 | 6.406 | ps | ff_cold | schematic | met |
+| Time between the phi and phib crossings, low-power mode (schematic) | at most 10 | 6.21 | ps | ff_cold | schematic | met |
+| Strobe skew over the 67 latch clock inputs along the estimated strobe line, fast mode (schematic) | at most 20 | 5.529 | ps | ff_cold | schematic | met |
+| Strobe skew over the 67 latch clock inputs along the estimated strobe line, low-power mode (schematic) | at most 20 | 5.54 | ps | ff_cold | schematic | met |
+| Bias core current 2 us after AVDD reaches its level, supply ramps of 100 ns and 1 ms | at least 10 | 15.623 | uA | ss_hot temp=0 tramp=100n | schematic | met |
+| Core current 2 us after AVDD reaches its level against its final value, supply ramps of 100 ns and 1 ms | at least -2, at most 2 | -0.00076627 | % | ss_hot temp=85 tramp=100n | schematic | met |
+| Bias and array supply current 2 us after the mode pin falls, against its settled value | at least -2, at most 2 | 0 | % | tt | schematic, extracted array (C) | met |
+| Bias and array supply current 2 us after the mode pin rises, against its settled value | at least -2, at most 2 | 0 | % | tt | schematic, extracted array (C) | met |
+| Largest \|DNL\| from the latch-input zero crossings of a DC sweep of the extracted preamp array with its ladder, fast mode, 10 mismatch samples | at most 0.5 | 0.17345 | LSB | tt sample 2 | schematic, extracted array (RC) | met |
+| Largest \|DNL\| from the latch-input zero crossings of a DC sweep of the extracted array, fast mode, 10 mismatch samples at the slow and fast corners | at most 0.5 | 0.30473 | LSB | ss_hot sample 7 | schematic, extracted array (RC) | met |
+| Worst drop of avdd plus worst rise of avss over every piece of the array's supply wiring, against the pins, fast mode, no mismatch | at most 3 | 2.5793 | mV | ff_cold | schematic, extracted array (RC) | met |
+| Spread of the preamps' tail currents per unit width, largest less smallest over the mean, with the ladder and both inputs at 0.8 V, fast mode, no mismatch | at most 1 | 0.42103 | % | ff_cold | schematic, extracted array (RC) | met |
 
 At tt the analog supply takes 13.58 mW in fast mode and 3.75 mW in low-power mode, 0.42 mW and
 0.25 mW under the limits (the ramp benches of the same CI run: schematic blocks with the extracted
@@ -113,7 +115,9 @@ From a clone:
     make test        # the project's tests, then signoff run on every configuration in signoff/
 
 `make test` is what CI runs (`.ci/run`, which also builds the Python environment, the encoder
-for d_cosim and the layout). `make layout` draws the preamp array into build/layout/ with Magic,
+for d_cosim and the layout). `make layout` draws the preamp array into build/layout/ with Magic
+and extracts it twice, with capacitance for the converter's benches and with resistance for the
+array's own; it draws again only when the layout's sources or the kit's Magic set-up change.
 `make netlists` rewrites the generated ladder, array and top-level netlists from
 `spice/generate.py`, `make crossings` runs each block's bench at the corners that lie between
 the sign-off corners (bench/design.toml), `make offset-long` runs 200 mismatch samples of the
