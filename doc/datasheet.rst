@@ -93,12 +93,12 @@ codes are valid 2 us later.
 Figures
 -------
 
-The figures of the whole converter, static linearity and the model come from one run:
-``.ci/run`` on a clean clone of commit 52d1dbe (2026-12-21). Its ``signoff run
-signoff/outifa.toml`` ended in SIGNOFF OPEN: every failing item is on the pending list, among
-them the planted latch fault, which can't count as caught while model SNDR is missed at ss_hot
-without it. The preamp array is simulated from its
-extracted netlist; the other blocks are schematic with estimated wire loads. Corners: tt (1.2 V,
+The figures of the whole converter, static linearity, the blocks and the model come from one
+run: ``.ci/run`` on a clean clone of commit 79c41ad (2026-12-22). Its ``signoff run
+signoff/outifa.toml`` ended in SIGNOFF OPEN, every failing item being on the pending list, with
+all three planted faults caught, and ``signoff run signoff/outifa_preamp_array.toml`` in SIGNOFF
+PASS. The preamp array is simulated from its capacitance-only extracted netlist in the
+converter's benches and from its resistance-extracted netlist in its own configuration; the other blocks are schematic with estimated wire loads. Corners: tt (1.2 V,
 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, 0 C), ff_cold (1.32 V, 0 C), with the passives'
 worst case on the slow corners and best case on the fast one. Mismatch figures use the kit's
 mismatch models with signoff's fixed seeds. The model's figures come from later runs, which its
@@ -122,28 +122,29 @@ section names.
      - 0, 63, 0
      - 0, 63, 0
      - 0, 63, 0
-   * - AVDD power, fast mode (mW)
-     - 13.58
-     - 11.78
-     - 9.09
-     - 16.93
-   * - of which clock generator (mW)
-     - 1.14
-     - 0.89
-     - 0.89
-     - 1.46
-   * - AVDD power, low-power mode (mW)
+   * - Analog-supply power (avdd and cvdd), fast mode (mW)
+     - 13.60
+     - 11.79
+     - 9.11
+     - 16.96
+   * - of which clock generator, cvdd (mW)
+     - 1.09
+     - 0.85
+     - 0.85
+     - 1.39
+   * - Analog-supply power (avdd and cvdd), low-power mode (mW)
      - 3.75
-     - 3.24
+     - 3.25
      - 2.49
-     - 4.68
-   * - of which clock generator (mW)
-     - 0.31
-     - 0.24
-     - 0.24
-     - 0.39
+     - 4.69
+   * - of which clock generator, cvdd (mW)
+     - 0.29
+     - 0.23
+     - 0.23
+     - 0.37
 
-The power limits (14 mW and 4 mW) apply at tt only, where the margins are 0.42 mW and 0.25 mW.
+The power limits (14 mW and 4 mW) apply at tt only, where the margins are 0.40 mW and 0.25 mW.
+The clock generator's share is read from its own supply pin, cvdd.
 The power moves with the constant-gm bias, whose current rises with temperature and falls at
 the slow corner.
 
@@ -154,67 +155,74 @@ the slow corner.
      - Result
      - Limit
    * - Largest DNL, fast mode, 10 samples at each corner
-     - 0.170 LSB (tt), 0.304 LSB (ss_hot), 0.177 LSB (ss_cold), 0.186 LSB (ff_cold)
-     - 0.5 LSB (stretch 0.3 LSB, missed at ss_hot)
+     - 0.172 LSB (tt), 0.269 LSB (ss_hot), 0.173 LSB (ss_cold), 0.167 LSB (ff_cold)
+     - 0.5 LSB (stretch 0.3 LSB, met)
    * - Largest DNL, low-power mode, tt, 10 samples
-     - 0.185 LSB
+     - 0.160 LSB
      - 0.5 LSB
-   * - Largest DNL of the extracted array alone with its ladder (``array_dc``), 10 samples
-     - 0.153 LSB (tt), 0.300 LSB (ss_hot)
+   * - Largest DNL of the resistance-extracted array alone with its ladder (``array_dc``), 10
+       samples
+     - 0.173 LSB (tt), 0.305 LSB (ss_hot), 0.188 LSB (ss_cold), 0.175 LSB (ff_cold)
      - 0.5 LSB
+   * - Array supply drop (avdd drop plus avss rise) and tail-current spread, no mismatch
+     - 2.36 mV and 0.36% (tt), 2.43 mV and 0.30% (ss_hot), 1.72 mV and 0.31% (ss_cold),
+       2.58 mV and 0.42% (ff_cold)
+     - 3 mV and 1% (the project's own)
    * - Edge DNL without mismatch, tt, fast and low-power mode
      - 0.023 LSB and 0.042 LSB
      - 0.1 LSB (the project's own)
    * - Slice offset sigma, 30 samples, each corner and mode
-     - 2.96 to 3.26 mV, worst at ff_cold, fast mode; 3.46 mV from 200 samples there
-       (``make offset-long``, commit 75e7079)
+     - 2.91 to 3.48 mV, worst at ff_cold, fast mode; 3.46 mV from 200 samples there
+       (``make offset-long``, commit 75e7079, with the former slice clock chain)
      - 4.0 mV (design target 3.3 mV)
    * - Array gain at the latch inputs and output common mode, fast mode, sample 1
-     - 3.25 and 0.84 V (tt), 2.67 and 0.67 V (ss_hot), 3.19 and 0.78 V (ss_cold), 3.42 and
+     - 3.25 and 0.84 V (tt), 2.65 and 0.66 V (ss_hot), 3.20 and 0.77 V (ss_cold), 3.44 and
        0.98 V (ff_cold)
      - none (plan: gain 3 after averaging, common mode 0.75 to 0.95 V)
 
-The output common mode at ss_hot lies under the 0.75 V of the plan, which costs gain there.
+The output common mode at ss_hot lies under the 0.75 V of the plan, which costs gain there. The
+replica loop that would hold it is not built (``signoff/pending``).
 
-.. list-table:: Blocks, fast mode, extracted array (the T/H residue, HD3 and bandwidth from the CI run of commit 52d1dbe, the others from ``signoff sim signoff/outifa.toml BENCH --corner C`` on 2026-12-21)
+.. list-table:: Blocks, fast mode, extracted array (the CI run of commit 79c41ad, but the latch decision time, from ``signoff sim`` on 2026-12-21)
    :header-rows: 1
 
    * - Figure
      - Result
      - Budget
    * - T/H held difference off a straight line at the strobe, -0.4 to +0.4 V
-     - 3.47 mV (tt), 4.62 mV (ss_hot), 2.34 mV (ss_cold), 0.29 mV (ff_cold)
+     - 3.45 mV (tt), 4.49 mV (ss_hot), 2.27 mV (ss_cold), 0.33 mV (ff_cold)
      - 1 mV, missed
    * - T/H HD3 at 119 MHz, -1 dBFS, read at the strobe
-     - -45.1 dBc (tt), -38.4 dBc (ss_hot), -47.4 dBc (ss_cold), -64.7 dBc (ff_cold)
+     - -45.3 dBc (tt), -38.4 dBc (ss_hot), -48.2 dBc (ss_cold), -63.0 dBc (ff_cold)
      - -45 dBc, missed at ss_hot
    * - T/H track bandwidth, 50 ohm source and array load
-     - 562 MHz (tt), 456 MHz (ss_hot), 463 MHz (ss_cold), 643 MHz (ff_cold)
+     - 454 MHz (ss_hot), 457 MHz (ss_cold); 578 MHz (tt) and 659 MHz (ff_cold) from ``signoff sim``
+       on commit b3986cd
      - 700 MHz at the slow corners, missed
    * - Phase crossing of phi and phib
-     - 4.9 to 6.5 ps
+     - 3.9 to 7.2 ps
      - 10 ps
    * - Tracking after the strobe, and hold
-     - 182 to 342 ps, at least 1.85 ns
+     - 182 to 344 ps, at least 1.85 ns
      - at least 150 ps, at least 1.7 ns
-   * - Largest voltage across two terminals of a bootstrap device
-     - 1.40 V (ff_cold) to 1.50 V (ss_hot, ss_cold)
-     - 1.32 V, missed
+   * - Largest voltage across two terminals of any T/H device, from the netlist
+     - 1.29 V (tt), 1.23 V (ss_hot), 1.25 V (ss_cold), 1.40 V (ff_cold)
+     - 1.32 V, missed at ff_cold
    * - Strobe skew over the latch clock inputs (``clkgen``, schematic)
      - 3.8 to 5.5 ps, both modes
      - 20 ps
    * - Slice offset sigma, 30 samples, each corner and mode (``slice_offset``)
-     - 2.96 to 3.29 mV
+     - 2.91 to 3.48 mV
      - 4.0 mV (design target 3.3 mV)
-   * - Slice hysteresis, 30 samples, each corner and mode
-     - -0.08 to 0 mV
+   * - Slice hysteresis, without mismatch, each corner and mode
+     - -0.14 to -0.02 mV
      - 0.3 mV
    * - Latch decision from 1 mV, strobe to q
      - 438 ps (tt), 787 ps (ss_cold)
      - 0.5 ns, missed at the slow corners
    * - Preamp zero-crossing shift after a full-scale overdrive
-     - 0.41 mV (tt), 7.55 mV (ss_hot)
-     - 1.25 mV, missed at ss_hot with the drawn array
+     - 0.56 mV (tt), 9.55 mV (ss_hot), 3.43 mV (ss_cold), 0.20 mV (ff_cold)
+     - 1.25 mV, missed at the slow corners with the drawn array
    * - Bias core current 2 us after AVDD reaches 1.08 V, 0 and 85 C, 100 ns to 1 ms ramps
      - 15.6 uA (slow, 0 C) to 32.6 uA (fast, 85 C), settled within 0.01%
      - at least 10 uA
@@ -307,9 +315,9 @@ itself compresses more than the decisions do (design notes, held value against t
 
 Model SNDR is the median over 64 fixed-seed draws of mismatch, noise, jitter and sine phase,
 each a 128-sample record at 61/128 of the clock, -1 dBFS, fast mode. The threshold sigma that
-the parameters give is 2.32 mV (ss_hot) and 2.30 mV (ss_cold).
+the parameters give is 2.37 mV (ss_hot) and 2.41 mV (ss_cold).
 
-.. list-table:: Model SNDR, fast mode, -1 dBFS at 61/128 of the clock (``model_slow`` on commit 9705e86)
+.. list-table:: Model SNDR, fast mode, -1 dBFS at 61/128 of the clock (``model_slow`` in the CI run of commit 79c41ad)
    :header-rows: 1
 
    * - Figure
@@ -317,15 +325,20 @@ the parameters give is 2.32 mV (ss_hot) and 2.30 mV (ss_cold).
      - ss_cold
      - Limit
    * - SNDR, median of 64 draws
-     - 35.1 dB
-     - 35.8 dB
+     - 35.0 dB
+     - 35.7 dB
      - 33.5 dB (stretch 35.5 dB)
    * - SNDR, 10th percentile of the draws
      - 34.4 dB
-     - 35.2 dB
+     - 34.7 dB
+     - none
+   * - Front end at the latch inputs: gain, HD2, HD3
+     - 0.921, -55.4 dBc, -50.5 dBc
+     - 0.966, -60.6 dBc, -45.9 dBc
      - none
 
-Model SNDR is met at both slow corners, and the stretch figure at ss_cold only. While the model
+Model SNDR is met at both slow corners, and the stretch figure at ss_cold only. The planted
+latch fault (input pair 1 um wide) takes it below 33.5 dB and is caught in the same run. While the model
 read the T/H's HD3 at the hold node (-38.4 dBc at ss_hot), it gave 33.3 dB at ss_hot (CI run of
 commit 52d1dbe). The hold node compresses during the hold, as the overdriven preamps' input
 devices enter triode, but the decisions see far less of it, because the preamps' memory of the
@@ -334,15 +347,14 @@ nearly opposite sample before offsets it (design notes, held value against the d
 The comparison with the transistors (``sndr_compare``) runs the whole converter, with the
 extracted array, on a 128-sample coherent sine at 61/128 of the clock, -1 dBFS, fast mode, tt,
 and the model on the same hold instants with parameters measured at tt and no mismatch, noise,
-jitter or random phase. The transistors give 36.6 dB and the model 35.8 dB, 0.85 dB apart
-against the 1.5 dB allowed (CI run of commit 52d1dbe). The transient runs in four parts of 32
+jitter or random phase. The transistors give 36.80 dB and the model 36.96 dB, 0.16 dB apart
+against the 1.5 dB allowed (CI run of commit 79c41ad). The transient runs in four parts of 32
 samples side by side, each after its own seven-cycle start-up with the tone advanced to where the
 whole record stands; the parts give the same 128 codes as one 137-cycle run (design notes).
-That figure predates the model's front end at the latch inputs, with which the model gives
-36.97 dB at tt, 0.35 dB above the transistors' 36.62 dB (``signoff sim signoff/outifa.toml
-sndr_compare --corner tt`` on commit 4979577, 2026-12-22). At ss_hot, where CI has no room for it
-(``make sine-slow`` on commit 9705e86, with the same model and circuits), the transistors give 36.61 dB and the model 36.60 dB on
-the same hold instants, 0.01 dB apart, against 34.93 dB for the model with the hold node's HD3.
+With the model's T/H input read at the hold node, the CI run of commit 52d1dbe gave 0.85 dB. At
+ss_hot, where CI has no room for it (``make sine-slow``), the transistors gave 36.61 dB and the
+model 36.60 dB on the same hold instants on commit 9705e86, before the bootstrap, load and supply
+grid changes, against 34.93 dB for the model with the hold node's HD3.
 
 .. image:: model_spectrum_ss_hot.png
 
