@@ -943,3 +943,41 @@ vector on1" (``signoff sim signoff/outifa.toml model_slow --corner ss_hot --samp
 the latch inputs inside it: 34.98 dB at ss_hot (the same command on commit a1bb40c, 1,039 s of
 CPU, 638 s of wall time), against 35.10 dB on the front end before the bootstrap, load and supply
 grid changes.
+
+CPU of the sign-off with the supply grid and the model's front end
+------------------------------------------------------------------
+
+The clean-clone CI run of commit 79c41ad took 107 minutes of wall time (6,409 s) and 733
+core-minutes (43,988 s of user and system time of .ci/run's process tree, from ``/usr/bin/time``)
+on 8 cores, and ended in SIGNOFF OPEN for the converter, every failing item being on the pending
+list, and SIGNOFF PASS for the array. For its first 46 minutes a sine comparison at nice 19
+shared the machine and took about 25 core-minutes before it was stopped, about 3 minutes of the
+wall time. Against the CI run of commit 52d1dbe (91 minutes, about 670 core-minutes) the run grew
+by about 63 core-minutes:
+
+* The layout is extracted twice, with capacitance and with resistance, one after the other, so
+  the sign-off's first runs started 6 minutes after CI did.
+* The array's own configuration simulates its resistance-extracted netlist, 34 s of ngspice a DC
+  run against 7 s, and its planted strap fault draws and extracts the layout again. It ended in
+  SIGNOFF PASS after about 33 minutes (spec rows 830 s, faults 536 s), and its runs shared the
+  cores with the eight ramps, which took 42 to 46 minutes (low power) and 57 to 64 minutes (fast)
+  of wall time against 37 to 41 and 50 to 58 before.
+* The model's T/H deck runs 182 ns against 126 ns for its 32-sample tone, in each of the five
+  model runs (``sndr_compare`` at tt, ``model_slow`` at both slow corners, and the planted latch
+  fault's two).
+
+The specification's runs ended after 92 minutes of the converter's sign-off (5,535 s): the model
+runs and the sine comparison started after the 248 slice runs, at 70 minutes, and the sine
+comparison ended last, at 91. The planted faults then took 572 s, the latch fault's model run at
+ss_cold the longest.
+
+So the 100 minutes that CI should stay under on 8 cores are missed by about 7 minutes, and the
+120 minutes after which a submission does not land are about 13 minutes away. Two savings were
+tried and not kept. Running the two extractions side by side would start the sign-off 2 minutes
+earlier, but Magic's resistance extraction then kept 18,940 resistors against 18,932 when run
+alone (its node names differ from run to run even alone), so they stay in series until the
+cause is known. A longer largest time step in the low-power ramps saved only 6% of their time
+points and moved the power (above). What is left moves figures: the array's DC runs on a netlist
+that keeps the resistance of the supplies and bias alone take 13.6 s against 34 s but move the
+array gain at ss_hot by 1.5%, and a shorter tone for the model's front end changes its
+distortion input.
