@@ -23,19 +23,18 @@ mode --> outifa_bias (x1 or x1/4) --> preamp tails and bleeds; mode --> array lo
 ## Results
 
 The table below is the sign-off table of one run: `.ci/run` on a clean clone of commit
-52d1dbe (2026-12-21), which ran `signoff run` on signoff/outifa.toml and
+79c41ad (2026-12-22), which ran `signoff run` on signoff/outifa.toml and
 signoff/outifa_preamp_array.toml. It ended in SIGNOFF OPEN for signoff/outifa.toml, every item
-that failed being listed in `signoff/pending` (the model SNDR row at ss_hot, five rows of the
-project's own, and the planted latch fault, which can catch nothing while that row is missed),
-and in SIGNOFF PASS for the array, after 91 minutes and about 670
+that failed being listed in `signoff/pending` (five rows of the project's own), with all three
+planted faults caught, and in SIGNOFF PASS for the array, after 107 minutes and about 733
 core-minutes on 8 cores. The table is written by `python -m model.results_table` from that run's
-sign-off tables. The preamp array is
-drawn, and every bench that holds it simulates its extracted netlist; the other blocks are
-schematic with estimated wire loads, which the Status column calls "on the schematic". Corners
-are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, 0 C) and ff_cold (1.32 V, 0 C),
-with the passives' worst case on the slow corners and best case on the fast one. The datasheet
-(doc/datasheet.rst) gives ports, timing and the block figures, and doc/crossings.rst the runs
-at the crossings of the operating ranges.
+sign-off tables. The Netlist column names what each row was taken on: the blocks' schematics with
+estimated wire loads, and the drawn preamp array from its extraction with capacitance only (C)
+in the converter's benches or with the wiring's resistance as well (RC) in its own configuration.
+Corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, 0 C) and ff_cold (1.32 V,
+0 C), with the passives' worst case on the slow corners and best case on the fast one. The
+datasheet (doc/datasheet.rst) gives ports, timing and the block figures, and doc/crossings.rst
+the runs at the crossings of the operating ranges.
 
 | Row | Limit | Worst | Unit | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -84,25 +83,26 @@ at the crossings of the operating ranges.
 | Worst drop of avdd plus worst rise of avss over every piece of the array's supply wiring, against the pins, fast mode, no mismatch | at most 3 | 2.5793 | mV | ff_cold | schematic, extracted array (RC) | met |
 | Spread of the preamps' tail currents per unit width, largest less smallest over the mean, with the ladder and both inputs at 0.8 V, fast mode, no mismatch | at most 1 | 0.42103 | % | ff_cold | schematic, extracted array (RC) | met |
 
-At tt the analog supply takes 13.58 mW in fast mode and 3.75 mW in low-power mode, 0.42 mW and
-0.25 mW under the limits (the ramp benches of the same CI run: schematic blocks with the extracted
-array). The drawn array measures 139,230 um2, about 1,072 um x 130 um (its layout, as the array's
-configuration in the same run reports it).
+At tt the analog supply takes 13.60 mW in fast mode and 3.75 mW in low-power mode, 0.40 mW and
+0.25 mW under the limits, of which the clock generator's own supply pin (cvdd) takes 1.09 mW and
+0.29 mW (the ramp benches of the same CI run). The drawn array measures 139,230 um2, about
+1,072 um x 130 um. Its supplies run on TopMetal2 and TopMetal1 straps over the whole array, and
+on its resistance-extracted netlist the worst supply drop is 2.58 mV and the tail currents spread
+by 0.42% (ff_cold, same run).
 
 ![Fast-mode ramp at tt](doc/ramp_fast_tt.png) ![DNL at tt](doc/dnl_fast_tt.png)
 ![Preamp array layout](doc/outifa_preamp_array.png)
 
 Every row that is not met stands in `signoff/pending` with its best figure: the track-and-hold's
-residue at the strobe, HD3 at ss_hot, bandwidth at the slow corners and bootstrap stress, the
-overdrive recovery at ss_hot with the drawn array, and four cases found at the crossings.
+residue at the strobe, HD3 at ss_hot read at the hold node, bandwidth at the slow corners and
+device stress at ff_cold, the overdrive recovery at the slow corners with the drawn array, the
+preamp common-mode loop, which is not built, and four cases found at the crossings.
 
-Model SNDR at ss_hot, 33.33 dB in that run, came from the track-and-hold's HD3 read at the hold
-node, which the decisions do not see. The model now reads its front end at the latch inputs and
-gives 35.10 dB at ss_hot and 35.81 dB at ss_cold (`signoff sim signoff/outifa.toml model_slow` at
-each corner on commit 9705e86), and the planted latch fault takes ss_hot to 32.40 dB. At ss_hot
-the model lies 0.01 dB from the transistors on the same hold instants (`make sine-slow`, 36.60 and
-36.61 dB), and at tt 0.35 dB (36.97 and 36.62 dB, `signoff sim signoff/outifa.toml sndr_compare
---corner tt` on commit 4979577), where the table's run gave 0.85 dB.
+The model takes the front end where the decisions are made, at the latch inputs referred back
+through the array's DC thresholds, and gives 34.98 dB at ss_hot and 35.68 dB at ss_cold against
+33.5 dB, and 36.96 dB against the transistors' 36.80 dB at tt (same run). At ss_hot `make
+sine-slow` compares it with the transistors on the same hold instants: 36.60 dB against 36.61 dB
+on commit 9705e86, before the bootstrap, load and supply grid changes.
 
 ![Model spectrum at ss_hot](doc/model_spectrum_ss_hot.png)
 
