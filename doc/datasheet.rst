@@ -352,9 +352,11 @@ against the 1.5 dB allowed (CI run of commit 79c41ad). The transient runs in fou
 samples side by side, each after its own seven-cycle start-up with the tone advanced to where the
 whole record stands; the parts give the same 128 codes as one 137-cycle run (design notes).
 With the model's T/H input read at the hold node, the CI run of commit 52d1dbe gave 0.85 dB. At
-ss_hot, where CI has no room for it (``make sine-slow``), the transistors gave 36.61 dB and the
-model 36.60 dB on the same hold instants on commit 9705e86, before the bootstrap, load and supply
-grid changes, against 34.93 dB for the model with the hold node's HD3.
+ss_hot, where CI has no room for it, ``make sine-slow`` on the circuits and model of commit
+79c41ad gives 36.30 dB for the transistors and 36.79 dB for the model on the same hold instants,
+0.49 dB apart (2026-12-22). On commit 9705e86, before the bootstrap, load and supply grid
+changes, the same comparison gave 36.61 and 36.60 dB, against 34.93 dB for the model with the
+hold node's HD3.
 
 .. image:: model_spectrum_ss_hot.png
 

@@ -981,3 +981,13 @@ points and moved the power (above). What is left moves figures: the array's DC r
 that keeps the resistance of the supplies and bias alone take 13.6 s against 34 s but move the
 array gain at ss_hot by 1.5%, and a shorter tone for the model's front end changes its
 distortion input.
+
+Model against the transistors at ss_hot
+---------------------------------------
+
+``make sine-slow`` (``signoff sim signoff/outifa.toml sndr_compare --corner ss_hot``) on the
+circuits and model of commit 79c41ad gives 36.30 dB for the transistors and 36.79 dB for the model
+on the same hold instants, 0.49 dB apart, in 3,007 s of CPU and 670 s of wall time on the idle
+machine (2026-12-22). On commit 9705e86, before the bootstrap, the shared front end's loads and the
+array's supply grid, the same comparison gave 36.61 and 36.60 dB, and with the model's T/H input
+read at the hold node (commit 30d2e73) 36.61 and 34.93 dB.

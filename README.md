@@ -101,8 +101,9 @@ preamp common-mode loop, which is not built, and four cases found at the crossin
 The model takes the front end where the decisions are made, at the latch inputs referred back
 through the array's DC thresholds, and gives 34.98 dB at ss_hot and 35.68 dB at ss_cold against
 33.5 dB, and 36.96 dB against the transistors' 36.80 dB at tt (same run). At ss_hot `make
-sine-slow` compares it with the transistors on the same hold instants: 36.60 dB against 36.61 dB
-on commit 9705e86, before the bootstrap, load and supply grid changes.
+sine-slow` compares it with the transistors on the same hold instants: 36.79 dB against 36.30 dB,
+0.49 dB apart, on the circuits and model of commit 79c41ad (2026-12-22, 3,007 s of CPU, 670 s of
+wall time on the idle machine).
 
 ![Model spectrum at ss_hot](doc/model_spectrum_ss_hot.png)
 
