@@ -251,8 +251,9 @@ from the top of the range down was refused (L6).
        compression, as the preamps' memory of the nearly opposite previous sample offsets it.
        The model now takes the front end's gain and polynomial where the decisions are made, at
        the latch inputs referred back through the array's DC thresholds, on a 32-sample tone in
-       bin 15, and the array's own thresholds. Model SNDR 35.10 dB at ss_hot and 35.81 dB at
-       ss_cold; at ss_hot the model lies 0.01 dB from the transistors (36.60 against 36.61 dB).
+       bin 15, and the array's own thresholds. Model SNDR 34.98 dB at ss_hot and 35.68 dB at
+       ss_cold (CI run of commit 79c41ad); at ss_hot the model lies 0.49 dB from the transistors
+       (36.79 against 36.30 dB, ``make sine-slow`` on the same circuits).
      - ``model_sndr`` at both slow corners; ``model_agreement`` at tt; ``make sine-slow``,
        recorded in the design notes
    * - R14
