@@ -103,8 +103,6 @@ xln64 on64 0 cap_cmim w=4.2u l=4.2u
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-
-
 save v(op1) v(on1) v(op3) v(on3) v(op5) v(on5) v(op7) v(on7) v(op9) v(on9) v(op11) v(on11) v(op13) v(on13) v(op15) v(on15) v(op17) v(on17) v(op19) v(on19) v(op21) v(on21) v(op23) v(on23) v(op25) v(on25) v(op27) v(on27) v(op29) v(on29) v(op31) v(on31) v(op33) v(on33) v(op35) v(on35) v(op37) v(on37) v(op39) v(on39) v(op41) v(on41) v(op43) v(on43) v(op45) v(on45) v(op47) v(on47) v(op49) v(on49) v(op51) v(on51) v(op53) v(on53) v(op55) v(on55) v(op57) v(on57) v(op59) v(on59) v(op61) v(on61) v(op63) v(on63)
 dc vdiff -0.42 0.42 4m
 

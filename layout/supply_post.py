@@ -3,7 +3,7 @@ import re
 import sys
 from pathlib import Path
 
-from layout.merge_extracted import base, logical_lines, value
+from layout.merge_extracted import MOS, base, logical_lines, value
 from model import records
 
 # the tails of the preamps at odd positions; the end dummies' inputs are tied apart from the ladder
@@ -55,7 +55,7 @@ def subcircuit(netlist, cell):
             break
         if fields[0][0] == "r":
             resistors.append((fields[1], fields[2], value(fields[3])))
-        elif fields[0][0] == "x" and len(fields) > 5 and re.match(r"sg13_\w*[np]mos", fields[5]):
+        elif fields[0][0] == "x" and len(fields) > 5 and MOS.match(fields[5]):
             params = dict(item.split("=", 1) for item in fields[6:] if "=" in item)
             if "w" not in params:
                 raise records.RecordError(f"{netlist}: {fields[0]} has no width")

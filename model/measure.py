@@ -22,6 +22,7 @@ FRONT_BIN = 15
 FRONT_SETTLE = 2
 # the latch inputs lie inside the front end that the T/H bench shares with the converter
 FRONT_INSTANCE = "xfront"
+FRONT_NODES = [front.probe(node, FRONT_INSTANCE) for node in front.NODES]
 
 
 def corner_temperature():
@@ -45,9 +46,8 @@ def front_body():
     body[runs[0]] = " ".join(fields)
     if not any(line.split()[:1] == [FRONT_INSTANCE] and line.split()[-1] == "outifa_front" for line in body):
         raise decks.SimulationError(f"the T/H deck has no front end {FRONT_INSTANCE} of outifa_front")
-    nodes = [front.probe(node, FRONT_INSTANCE) for node in front.NODES]
-    body[saves[0]] += " " + " ".join(nodes)
-    body.insert(ends[0], "wrdata front.dat v(strobe) " + " ".join(nodes))
+    body[saves[0]] += " " + " ".join(FRONT_NODES)
+    body.insert(ends[0], "wrdata front.dat v(strobe) " + " ".join(FRONT_NODES))
     return body
 
 
@@ -65,8 +65,7 @@ def th_run(folder):
     latch inputs at each strobe of its tone."""
     body = front_body()
     log = decks.run(folder, "th", decks.compose(body[0], body[1:]))
-    nodes = [front.probe(node, FRONT_INSTANCE) for node in front.NODES]
-    record = records.read(Path(folder) / "front.dat", ["v(strobe)", *nodes], scale="time")
+    record = records.read(Path(folder) / "front.dat", ["v(strobe)", *FRONT_NODES], scale="time")
     # strobed() of the time scale itself gives the edges, checked one period apart
     edges = th_post.strobed(record.scale, record.scale, record["v(strobe)"], front_first(body), PERIOD,
                             FRONT_SAMPLES)
