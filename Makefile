@@ -116,4 +116,4 @@ clean:
 
 plots: $(PYTHON)
 	build/venv/bin/pip install --quiet matplotlib
-	$(PYTHON) -m model.plots build/signoff/outifa/spec doc
+	$(PYTHON) -m measurements.plots build/signoff/outifa/spec doc

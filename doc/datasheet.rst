@@ -237,7 +237,7 @@ array. The crossings of the operating ranges are in doc/crossings.rst.
 .. image:: ramp_fast_tt.png
 .. image:: dnl_fast_tt.png
 
-Both plots are drawn by ``make plots`` (model/plots.py) from the records of the CI run above: the
+Both plots are drawn by ``make plots`` (measurements/plots.py) from the records of the CI run above: the
 codes of the fast-mode ramp at tt, and the DNL of mismatch sample 1 at tt, both with the
 extracted array.
 

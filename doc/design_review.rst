@@ -164,18 +164,18 @@ review.
        out as minus infinity.
      - major
      - A harmonic or error with no power prints at -300 dBc.
-     - tests of model/spectrum.py: odd harmonics only, a pure tone, an ideal quantiser
+     - tests of measurements/spectrum.py: odd harmonics only, a pure tone, an ideal quantiser
    * - S2
      - A tone that is not on its bin was accepted and gave a meaningless SNDR.
      - major
      - The largest bin must be the signal bin, and a sine fit must put the tone within 0.002
        of a bin of it.
-     - tests of model/spectrum.py at 61.003 to 61.45 bins and at other bins
+     - tests of measurements/spectrum.py at 61.003 to 61.45 bins and at other bins
    * - S3
      - A record that ends in the middle of a number was read as complete.
      - major
      - A record whose last line has no line end is refused as cut short.
-     - tests of model/records.py and model/ramp_post.py
+     - tests of measurements/records.py and measurements/ramp_post.py
    * - L1
      - The dummy latches loaded op0 and on64 twice and on0 and op64 once.
      - minor
@@ -285,4 +285,4 @@ from the top of the range down was refused (L6).
      - minor
      - A sweep that falls from its first row to its last is read in rising order; one that
        turns back is refused.
-     - tests of model/dnl_post.py in both directions
+     - tests of measurements/dnl_post.py in both directions

@@ -5,7 +5,7 @@ from dataclasses import dataclass, asdict, fields
 
 import numpy as np
 
-from model import spectrum
+from measurements import spectrum
 
 BOLTZMANN = 1.380649e-23
 BITS = 6

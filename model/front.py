@@ -1,6 +1,6 @@
 import numpy as np
 
-from model import spectrum
+from measurements import spectrum
 
 # latch k compares op(k) with on(k) when k is odd, op(k-1) with on(k+1) when even
 LATCH_INPUTS = [(f"v(op{k - 1 + k % 2})", f"v(on{k + 1 - k % 2})") for k in range(1, 64)]

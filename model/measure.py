@@ -4,7 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
-from model import decks, dnl_post, front, records, slices, th_post
+from model import decks, front, slices
+from measurements import dnl_post, records, th_post
 from model.adc import Parameters
 
 BENCH = decks.ROOT / "bench"

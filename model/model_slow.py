@@ -4,7 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
-from model import adc, decks, front, measure, records
+from model import adc, decks, front, measure
+from measurements import records
 
 DRAWS = 64
 FIRST_SEED = 1

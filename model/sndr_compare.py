@@ -6,7 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from model import adc, decks, measure, ramp_post, records
+from model import adc, decks, measure
+from measurements import ramp_post, records
 
 SAMPLES = 128
 SIGNAL_BIN = 61

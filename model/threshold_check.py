@@ -4,7 +4,8 @@ import sys
 import numpy as np
 from scipy import stats
 
-from model import adc, model_slow, records
+from model import adc, model_slow
+from measurements import records
 
 FIRST = 24
 LAST = 40

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import dnl_post
+from measurements import dnl_post
 
 ROOT = Path(__file__).resolve().parents[1]
 LSB = 12.5e-3
@@ -144,7 +144,7 @@ def test_transient_record_fails(tmp_path, capsys):
 
 
 def test_sample_record_from_the_command_line():
-    done = subprocess.run([sys.executable, "-m", "model.dnl_post", "tests/cases/dc.txt"], cwd=ROOT,
+    done = subprocess.run([sys.executable, "-m", "measurements.dnl_post", "tests/cases/dc.txt"], cwd=ROOT,
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     figures = dict(line.split(" = ") for line in done.stdout.splitlines())

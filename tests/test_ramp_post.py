@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import ramp_post
+from measurements import ramp_post
 
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 4e-9
@@ -158,7 +158,7 @@ def test_supply_from_corner(tmp_path, capsys, monkeypatch):
 
 
 def test_sample_record_from_the_command_line():
-    done = subprocess.run([sys.executable, "-m", "model.ramp_post", "tests/cases/ramp.txt", "--skip", "2",
+    done = subprocess.run([sys.executable, "-m", "measurements.ramp_post", "tests/cases/ramp.txt", "--skip", "2",
                            "--count", "8", "--vdd", "1.2"], cwd=ROOT, capture_output=True, text=True,
                           env={name: value for name, value in os.environ.items() if name != "SIGNOFF_VDD"})
     assert done.returncode == 0, done.stderr

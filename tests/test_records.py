@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from model import records
+from measurements import records
 
 GOOD = """ time            v(dclk)         d17
  0.00000000e+00  0.00000000e+00 -5.00000000e-01

@@ -1,6 +1,6 @@
 import pytest
 
-from model import results_table
+from measurements import results_table
 
 
 @pytest.mark.parametrize("config, bench, expected", [

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import spectrum, th_post
+from measurements import spectrum, th_post
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -165,7 +165,7 @@ def test_instants_outside_the_record(tmp_path, capsys):
 
 
 def test_sample_record_from_the_command_line():
-    done = subprocess.run([sys.executable, "-m", "model.th_post", "tests/cases/th.txt", "--column", "vhd",
+    done = subprocess.run([sys.executable, "-m", "measurements.th_post", "tests/cases/th.txt", "--column", "vhd",
                            "--first", "2e-9", "--period", "4e-9", "--count", "128", "--bin", "61"],
                           cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from layout import supply_post
+from measurements import supply_post
 
 ROOT = Path(__file__).resolve().parents[1]
 PREAMPS = 32
@@ -46,7 +46,7 @@ def write_run(folder, currents, avdd_pieces=(1.199, 1.1985), with_wiring=True):
 
 
 def run(folder):
-    return subprocess.run([sys.executable, "-m", "layout.supply_post", str(folder)], cwd=ROOT,
+    return subprocess.run([sys.executable, "-m", "measurements.supply_post", str(folder)], cwd=ROOT,
                           capture_output=True, text=True)
 
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model import th_post
+from measurements import th_post
 
 PERIOD = 4e-9
 FIRST_EDGE = 41.2e-9

@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from layout.merge_extracted import MOS, base, logical_lines, value
-from model import records
+from measurements import records
 
 # the tails of the preamps at odd positions; the end dummies' inputs are tied apart from the ladder
 TAIL = re.compile(r"^xp(\d*[13579])_tail[ab]$")

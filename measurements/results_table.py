@@ -1,5 +1,5 @@
 """Writes the README's table of results from the sign-off tables of a run:
-python -m model.results_table PROJECT_FOLDER_OF_THE_RUN README.md"""
+python -m measurements.results_table PROJECT_FOLDER_OF_THE_RUN README.md"""
 
 import csv
 import re

@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from model import records
+from measurements import records
 
 COLUMNS = [f"d{k}" for k in range(1, 64)]
 

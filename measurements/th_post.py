@@ -3,7 +3,8 @@ import sys
 
 import numpy as np
 
-from model import decks, records, spectrum
+from model import decks
+from measurements import records, spectrum
 
 # Strobe edges may wander from the nominal period by this fraction before the record is refused.
 PERIOD_TOLERANCE = 0.02

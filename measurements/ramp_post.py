@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from model import records
+from measurements import records
 
 CLOCK = "v(dclk)"
 BITS = [f"v(code{bit})" for bit in range(6)]

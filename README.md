@@ -27,7 +27,7 @@ The table below is the sign-off table of one run: `.ci/run` on a clean clone of 
 signoff/outifa_preamp_array.toml. It ended in SIGNOFF OPEN for signoff/outifa.toml, every item
 that failed being listed in `signoff/pending` (five rows of the project's own), with all three
 planted faults caught, and in SIGNOFF PASS for the array, after 107 minutes and about 733
-core-minutes on 8 cores. The table is written by `python -m model.results_table` from that run's
+core-minutes on 8 cores. The table is written by `python -m measurements.results_table` from that run's
 sign-off tables. The Netlist column names what each row was taken on: the blocks' schematics with
 estimated wire loads, and the drawn preamp array from its extraction with capacitance only (C)
 in the converter's benches or with the wiring's resistance as well (RC) in its own configuration.
