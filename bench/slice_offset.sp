@@ -37,7 +37,7 @@ rinn innsource inn 50 $ source impedance
 .include slice_clock.inc
 
 * slice
-xpre avdd 0 inp refa inn refb outp outn ibn ibp modeb eqb outifa_preamp
+xpre avdd 0 inp refa inn refb outp outn ibn vbleed modeb eqb outifa_preamp
 xlatch avdd 0 outp outn strobe q qb outifa_latch
 xneighbour avdd 0 outp outn strobe nq nqb outifa_latch $ input load of the interpolating neighbour
 

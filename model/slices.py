@@ -27,7 +27,7 @@ def deck(count, cycles, mode=1):
             f"rinn{i} inns{i} inn{i} 50",
             f"rrefa{i} refasource refa{i} 50",
             f"rrefb{i} refbsource refb{i} 50",
-            f"xpre{i} avdd 0 inp{i} refa{i} inn{i} refb{i} outp{i} outn{i} ibn ibp modeb eqb outifa_preamp",
+            f"xpre{i} avdd 0 inp{i} refa{i} inn{i} refb{i} outp{i} outn{i} ibn vbleed modeb eqb outifa_preamp",
             f"xlatch{i} avdd 0 outp{i} outn{i} strobe q{i} qb{i} outifa_latch",
             f"xneighbour{i} avdd 0 outp{i} outn{i} strobe nq{i} nqb{i} outifa_latch",
         ]

@@ -14,9 +14,9 @@ SIZES = {
     "ladder_unit": "w=8u l=1.6u",
     "ladder_tap_cap": "w=11.5u l=11.5u",
     "ladder_end_cap": "w=36u l=36u",
-    "average_fast": "w=1u l=7.4u",
-    "average_low": "w=0.5u l=11.4u",
-    "average_switch": "w=4u l=0.13u",
+    "average_fast": "w=1u l=10.4u",
+    "average_low": "w=0.5u l=9.8u",
+    "average_switch": "w=24u l=0.13u ng=4",
     "termination": "w=2u l=1.4u",
 }
 
@@ -46,9 +46,8 @@ def preamp_array():
     outputs = " ".join(f"op{j} on{j}" for j in (0, *POSITIONS, 64))
     lines = [BANNER.format(name="outifa_preamp_array"),
              f".subckt outifa_preamp_array avdd avss vhp vhn refb reft {taps} ibn ibp mode eqb {outputs}", "",
-             "* bias mirrors, fed as currents",
+             "* tail mirror fed as a current, bleed gates from the common-mode loop",
              "XDN ibn ibn avss avss sg13_lv_nmos w=8u l=1u $ half a tail, 50 uA in",
-             "XDP ibp ibp avdd avdd sg13_lv_pmos w=8u l=1u $ half a bleed, 32 uA out",
              "XCN ibn avss cap_cmim w=26u l=26u $ 1 pF, holds the tail gates against kickback",
              "XCP avdd ibp cap_cmim w=26u l=26u $ 1 pF, holds the bleed gates against kickback",
              "", "* mode",
@@ -105,18 +104,20 @@ def front():
     bits = " ".join(f"t{k}" for k in range(63))
     lines = [BANNER.format(name="outifa_front"),
              *(f".include {name}.spice" for name in ("outifa_th", "outifa_ladder", "outifa_preamp", "outifa_preamp_array", "outifa_latch",
-                                                     "outifa_latch_array", "outifa_bias")), "",
+                                                     "outifa_latch_array", "outifa_bias", "outifa_cm_loop")), "",
              f".subckt outifa_front avdd avss inp inn reft refb mode phi phib eqb strobe dclk vhp vhn {bits}", "",
              "XBIAS avdd avss mode ibn ibp outifa_bias",
+             "XCM avdd avss tap31 ibn ibp vbleed mode outifa_cm_loop",
              "XTH avdd avss inp inn vhp vhn phi phib outifa_th",
              f"XLAD reft refb avss {taps} outifa_ladder",
-             f"XPRE avdd avss vhp vhn refb reft {taps} ibn ibp mode eqb {outputs} outifa_preamp_array",
+             f"XPRE avdd avss vhp vhn refb reft {taps} ibn vbleed mode eqb {outputs} outifa_preamp_array",
              f"XLAT avdd avss strobe {outputs} {bits} outifa_latch_array", "",
              "* estimated wiring outside the drawn array",
              "XWPH phi avss cparasitic c=30f $ estimate, clock generator to switches",
              "XWPB phib avss cparasitic c=30f",
              "XWBN ibn avss cparasitic c=50f $ estimate, bias to array",
              "XWBP ibp avss cparasitic c=50f",
+             "XWBL vbleed avss cparasitic c=50f $ estimate, loop to array",
              f"XWDC dclk avss cparasitic c={loads['clk'] + 2 * TOP_WIRE_FF:.3g}f"
              " $ routed encoder's clock pin, and an estimated 150 um to it",
              *(f"XWT{bit} t{bit} avss cparasitic c={loads[f'therm[{bit}]'] + TOP_WIRE_FF:.3g}f"
