@@ -25,7 +25,7 @@ XRN2 midn avdd avss rppd w={0.5u*k} l=40u $ matched to xrp2
 XSN midn modeb avdd avdd sg13_lv_pmos w={4u*k} l=0.13u $ matched to xsp
 
 * output equaliser, closed while tracking
-XEQ outp eqb outn avdd sg13_lv_pmos w={12u*k} l=0.13u ng={2*k} $ 0.5 kohm at ss_hot, clears a full-scale overdrive within the track phase
+XEQ outp eqb outn avdd sg13_lv_pmos w={6u*k} l=0.13u $ 1 kohm at the loop's common mode at ss_hot; a 12 um one recovered worse
 
 * miller neutralisation, each input gate also sees the opposite output
 XNA1 inp outp cap_cmim w={2.7u*sqrt(k)} l={2.7u*sqrt(k)} $ cancels the drain overlap of xa1, tuned on the hold-node error
