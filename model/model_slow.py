@@ -24,9 +24,14 @@ def span_error(parameters):
     return (levels[-1] - levels[0]) / (adc.LSB * (adc.LATCHES - 1)) - 1
 
 
-def summary(parameters, results):
+def front_harmonics(parameters):
+    """HD2 and HD3 of the front end's polynomial at the model's input level."""
     amplitude = adc.FULL_SCALE * 10**(adc.LEVEL_DBFS / 20) * parameters.front_gain
-    hd2, hd3 = front.harmonic_dbc(parameters.front_a2_per_v, parameters.front_a3_per_v2, amplitude)
+    return front.harmonic_dbc(parameters.front_a2_per_v, parameters.front_a3_per_v2, amplitude)
+
+
+def summary(parameters, results):
+    hd2, hd3 = front_harmonics(parameters)
     return {
         "sndr_db": float(np.median(results)),
         "sndr_p10_db": float(np.percentile(results, 10)),
