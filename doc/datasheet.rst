@@ -256,6 +256,9 @@ gain. Each latch's switching
 point moves by the measured hysteresis against its previous decision, and comparator noise is
 added at each decision. The code is the count of thresholds below the held sample.
 
+.. begin model parameters, written by hand from commit 9705e86 until
+   ``python -m measurements.results_table RUN doc/datasheet.rst --parameters NAME`` rewrites it
+
 Every parameter is simulated at the corner by the command bench ``model_slow`` on the sign-off
 netlists, with the extracted array (figures from ``signoff sim signoff/outifa.toml model_slow`` at
 each corner on commit 9705e86, 2026-12-22):
@@ -304,6 +307,8 @@ each corner on commit 9705e86, 2026-12-22):
      - ``.noise`` of one slice preamp, 1 kHz to 20 GHz, input-referred
      - 213 uV
      - 175 uV
+
+.. end model parameters
 
 Comparator noise is an estimate: the latch is clocked and its own noise can't be had from a
 small-signal analysis, while the preamp's is integrated over a wider band than a decision sees.
