@@ -991,3 +991,94 @@ on the same hold instants, 0.49 dB apart, in 3,007 s of CPU and 670 s of wall ti
 machine (2026-12-22). On commit 9705e86, before the bootstrap, the shared front end's loads and the
 array's supply grid, the same comparison gave 36.61 and 36.60 dB, and with the model's T/H input
 read at the hold node (commit 30d2e73) 36.61 and 34.93 dB.
+
+Hold capacitor against track bandwidth
+--------------------------------------
+
+The th bench reads the track pole from a 20 mV step behind the 50 ohm source and the switch's
+on-resistance from a test current, so the capacitance on each hold node follows as
+1/(2 pi f (50 ohm + Ron)). On the unchanged circuit at ss_hot that is 1/(2 pi x 453.75 MHz x
+(50 + 34.71) ohm) = 4.14 pF, close to the 4.13 pF that ``model_slow`` wrote at ss_hot on commit
+9705e86. The hold capacitor itself is 1.65 pF of it at wcs (1.65 fF/um2 and the kit's 40 aF/um of
+perimeter), and the switch, bootstrap and preamp gates make up the rest. An ideal switch behind
+50 ohm would give 769 MHz, and 700 MHz with this capacitance needs 4.9 ohm of switch, about seven
+times wider than the 34.7 ohm of today. The estimate of 3.1 to 3.5 pF and 900 MHz in the note on
+the chip's own clock stack is superseded by these figures.
+
+The hold capacitor was then made smaller as the only change, its w and l scaled together, with the
+dummies and everything else as drawn. Each column is one run of ``signoff sim
+signoff/outifa.toml th --corner ss_hot`` on the circuits of commit 691b9c4 (2026-12-22), the
+variants with xchp and xchn at 25.8 um and 18.2 um square.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 1.5 pF (as drawn)
+     - 1.0 pF
+     - 0.5 pF
+   * - Hold capacitor at ss_hot, wcs (pF)
+     - 1.65
+     - 1.10
+     - 0.55
+   * - Track bandwidth (MHz)
+     - 453.8
+     - 574.8
+     - 702.1
+   * - Switch on-resistance, ron_p_080 (ohm)
+     - 34.71
+     - 34.79
+     - 34.78
+   * - Hold-node capacitance from the two (pF)
+     - 4.14
+     - 3.27
+     - 2.67
+   * - Residue at the strobe (mV)
+     - 4.49
+     - 4.63
+     - 4.69
+   * - HD3 at the strobe (dBc)
+     - -38.41
+     - -37.30
+     - -36.12
+   * - HD2 at the strobe (dBc)
+     - -51.82
+     - -52.28
+     - -53.78
+   * - Common-mode pedestal, worst of the five levels (mV)
+     - 7.94
+     - 10.13
+     - 13.59
+   * - Offset and gain error (mV, %)
+     - -4.11, -0.27
+     - -2.28, -0.42
+     - -0.94, -0.53
+   * - kT/C noise, sqrt(kT/C) of one hold node at 358 K (uV rms)
+     - 34.6
+     - 38.9
+     - 43.0
+   * - Largest voltage across a T/H device (V)
+     - 1.228
+     - not measured
+     - not measured
+
+The bench's own post script refused the tone records of both variants, because the fitted tone
+lies 0.0021 and 0.0039 of a bin off bin 10 against the 0.002 allowed, so the variants' HD2 and
+HD3 above were read from the same strobed samples with the tolerance at 0.005, outside the
+bench. The unchanged circuit's record lies 0.0003 of a bin off and reads the same either way. On
+21 samples the third harmonic falls in bin 9, beside the tone, so a held value that drifts more
+during the hold pulls the fit off its bin, and the growing offset is itself a sign of that drift.
+The stress post script did not run for the variants.
+
+The capacitance on the node fell by 0.87 pF for the first 0.55 pF taken out and by 0.59 pF for the
+second, so the 20% to 70% reading is not that of a single pole on a fixed load. kT/C is no
+constraint: even at 0.5 pF the differential noise, sqrt(2kT/C), is 61 uV rms against a 12.5 mV
+LSB. What limits the trade is the preamp gates' share of the node. The overdriven input devices
+couple charge from their channels onto the hold node during the hold (held-signal compression at
+ss_hot), and the less capacitance of its own the node keeps, the further that charge moves it, so
+HD3, the residue and the common-mode pedestal all get worse as the capacitor shrinks. A 0.5 pF hold
+capacitor meets the 700 MHz of th_bandwidth at ss_hot by 2 MHz, but costs 2.3 dB of HD3 and
+0.2 mV of residue on rows that are already missed, so the drawn 1.5 pF was kept and th_bandwidth
+stays listed. ss_cold was not run. Bandwidth is to be had from the hold capacitor only once the
+preamps' input devices stay saturated when overdriven, which is the same change that the HD3 and
+residue rows wait for.
