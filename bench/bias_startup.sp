@@ -11,13 +11,15 @@ vmode mode 0 {mode*vdd}
 
 xdut avdd 0 mode ibn ibp outifa_bias
 
-* load: the preamp array's mirror inputs
+* loads: the preamp array's tail mirror input and the common-mode loop, whose amplifier takes the bleed
+* current as its tail, with the array's bleed-gate capacitor on the loop's output
 vmeasn ibn ibnload 0
 xdn ibnload ibnload 0 0 sg13_lv_nmos w=8u l=1u
 xcn ibnload 0 cap_cmim w=26u l=26u
 vmeasp ibpload ibp 0
-xdp ibpload ibpload avdd avdd sg13_lv_pmos w=8u l=1u
-xcp avdd ibpload cap_cmim w=26u l=26u
+vref ref 0 {0.6+29*6.25m}
+xcm avdd 0 ref ibnload ibpload vbleed mode outifa_cm_loop
+xcp avdd vbleed cap_cmim w=26u l=26u
 
 .control
 set num_threads=1

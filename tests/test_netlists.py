@@ -57,3 +57,28 @@ def test_slice_clock_copies_the_clock_generator():
     copied = "\n".join(line for line in (ROOT / "bench" / "slice_clock.inc").read_text().splitlines()
                        if "as in the clock generator" in line)
     assert devices(copied, lambda name: True) == expected
+
+
+def test_switch_share_probes_are_sized_as_the_array():
+    sizes = generator().SIZES
+    sweep = (ROOT / "bench" / "dc_sweep.inc").read_text()
+    assert f"xswitch switchin 0 cmlow avdd sg13_lv_pmos {sizes['average_switch']}\n" in sweep
+    assert f"xresistor resistorin cmlow 0 rppd {sizes['average_fast']}\n" in sweep
+    assert f"modeb op3 avdd sg13_lv_pmos {sizes['average_switch']}" in generator().preamp_array()
+
+
+def test_saturation_probes_are_sized_as_the_input_devices():
+    preamp = (ROOT / "spice" / "outifa_preamp.spice").read_text()
+    assert "XA1 outn inp taila avss sg13_lv_nmos w={16u*k} l=0.5u ng={4*k}" in preamp
+    assert "XB1 outp inn tailb avss sg13_lv_nmos w={16u*k} l=0.5u ng={4*k}" in preamp
+    sweep = (ROOT / "bench" / "dc_sweep.inc").read_text()
+    assert "xlow lowd lowg lows 0 sg13_lv_nmos w=16u l=0.5u ng=4\n" in sweep
+    assert "xhigh highd highg highs 0 sg13_lv_nmos w=16u l=0.5u ng=4\n" in sweep
+
+
+def test_loop_references_tap_29_everywhere():
+    benches = [ROOT / "bench" / name for name in ("dc_sweep.inc", "array_dc.sp", "mode_change.sp", "cm_loop.sp")]
+    for bench in benches:
+        assert "outifa_cm_loop" in bench.read_text() and " tap29 ibn ibp vbleed mode outifa_cm_loop" in bench.read_text()
+    assert "XCM avdd avss tap29 ibn ibp vbleed mode outifa_cm_loop" in generator().front()
+    assert "vcmref cmref 0 {0.6+29*6.25m}" in (ROOT / "bench" / "slice_clock.inc").read_text()
