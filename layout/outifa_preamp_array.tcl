@@ -209,13 +209,15 @@ drop 25.1 [expr {$row_c + 3.6}] ch2 avss
 rect nwell 0 [expr {$row_d - 0.6}] $pitch [expr {$row_d + 9.34}]
 set x 0.6
 foreach part {{8 1 avdd avdd avdd} {8 1 outp ibp avdd} {8 1 outn ibp avdd} {8 1 outn ibp avdd} {8 1 outp ibp avdd}
-              {4 0.13 midp modeb avdd} {4 0.13 midn modeb avdd} {6 0.13 outp eqb outn} {8 1 avdd avdd avdd}} {
+              {4 0.13 midp modeb avdd} {4 0.13 midn modeb avdd} {6 0.13 outp eqb outn} {6 0.13 outn eqb outp}
+              {8 1 avdd avdd avdd}} {
     lassign $part w l d g s
     set gch [expr {$g eq "avdd" ? "ch4" : "ch3"}]
     set x [expr {[mos sg13_lv_pmos $x $row_d $w $l $d $g $s ch4 $gch ch4 [expr {$g eq "avdd" ? "up" : "down"}]] + 0.3}]
 }
-ntap 16.0 [expr {$row_d + 3.0}] 17.3 [expr {$row_d + 4.2}]
-drop 16.65 [expr {$row_d + 3.6}] ch4 avdd
+set ntap_x [expr {$x + 0.19}]
+ntap $ntap_x [expr {$row_d + 3.0}] [expr {$ntap_x + 1.3}] [expr {$row_d + 4.2}]
+drop [expr {$ntap_x + 0.65}] [expr {$row_d + 3.6}] ch4 avdd
 
 # loads
 res 1.2 $row_f 1 25.6 outp midp ch5 ch6
@@ -268,15 +270,18 @@ stack 94.0 [expr {$rail + 0.4}] [list $rail] 94.4 [expr {$rail - 0.6}]
 # averaging to the next slot
 load outifa_pa_avg
 foreach ch {ch4 ch5 ch6} { draw_tracks $ch a [expr {$avg_x + 0.3}] [expr {$pitch - 0.3}] }
-set x 18.0
+# switches in three fingers of 8 um, since four of 6 um would not fit the column
+set x [expr {$ntap_x + 2.0}]
 foreach part {{ap lnkp} {an lnkn}} {
     lassign $part d s
-    set x [expr {[mos sg13_lv_pmos $x $row_d 4 0.13 $d modeb $s ch4 ch3 ch4] + 0.3}]
+    for {set finger 0} {$finger < 3} {incr finger} {
+        set x [expr {[mos sg13_lv_pmos $x $row_d 8 0.13 $d modeb $s ch4 ch3 ch4] + 0.3}]
+    }
 }
-res 18.0 $row_f 1 7.4 outp ap ch5 ch6
-res 19.7 $row_f 1 7.4 outn an ch5 ch6
-res 21.4 $row_f 0.5 11.4 ap lnkp ch5 ch6
-res 23.1 $row_f 0.5 11.4 an lnkn ch5 ch6
+res 18.0 $row_f 1 10.4 outp ap ch5 ch6
+res 19.7 $row_f 1 10.4 outn an ch5 ch6
+res 21.4 $row_f 0.5 9.8 ap lnkp ch5 ch6
+res 23.1 $row_f 0.5 9.8 an lnkn ch5 ch6
 trunk $x_ap [expr {[track_y ch4 ap] - 0.2}] [expr {[track_y ch6 ap] + 0.2}] {ch4 ap ch5 ap ch6 ap}
 trunk $x_an [expr {[track_y ch4 an] - 0.2}] [expr {[track_y ch6 an] + 0.2}] {ch4 an ch5 an ch6 an}
 foreach {ch net x1 x2} [list ch4 lnkp 18.5 [expr {$pitch + $x_outp + 0.15}] ch4 lnkn 19.6 [expr {$pitch + $x_outn + 0.15}] \
@@ -301,7 +306,7 @@ foreach {cell side} {outifa_pa_term_right 1 outifa_pa_term_left -1} {
     }
 }
 
-# bias mirrors, mode inverter and their capacitors
+# tail mirror, mode inverter and the bias capacitors
 load outifa_pa_bias
 set x0 [expr {-$bias_w}]
 foreach ch {ch0 ch1 ch2 ch3 ch4 ch6} { draw_tracks $ch g $x0 0 }
@@ -322,7 +327,6 @@ drop -1.5 [expr {$row_a + 3.6}] ch1 avss
 ptap -2.2 [expr {$row_c + 3.0}] -0.8 [expr {$row_c + 4.2}]
 drop -1.5 [expr {$row_c + 3.6}] ch2 avss
 rect nwell $x0 [expr {$row_d - 0.6}] 0 [expr {$row_d + 9.34}]
-mos sg13_lv_pmos [expr {$x0 + 1.0}] $row_d 8 1 ibp ibp avdd ch3 ch3 ch4 down up
 mos sg13_lv_pmos [expr {$x0 + 4.0}] $row_d 1 0.13 modeb mode avdd ch4 ch3 ch4
 ntap [expr {$x0 + 6.0}] [expr {$row_d + 3.0}] [expr {$x0 + 8.2}] [expr {$row_d + 4.2}]
 drop [expr {$x0 + 7.1}] [expr {$row_d + 3.6}] ch4 avdd

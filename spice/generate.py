@@ -16,7 +16,7 @@ SIZES = {
     "ladder_end_cap": "w=36u l=36u",
     "average_fast": "w=1u l=10.4u",
     "average_low": "w=0.5u l=9.8u",
-    "average_switch": "w=24u l=0.13u ng=4",
+    "average_switch": "w=24u l=0.13u ng=3",
     "termination": "w=2u l=1.4u",
 }
 
