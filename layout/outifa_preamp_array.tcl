@@ -153,8 +153,9 @@ set y [expr {$row_c + 8.74}]
 channel ch3 {ibp g modeb g eqb g mode b}
 set row_d [expr {$y + 0.3}]
 set y [expr {$row_d + 8.74}]
-channel ch4 {avdd g outp l outn l midp l midn l ap a an a lnkp k lnkn k}
-channel ch5 {outp l outn l midp l midn l ap a an a}
+# outp and outn never run side by side in ch4 and ch5, which keeps the coupling between them down
+channel ch4 {avdd g midp l outp l ap a an a outn l midn l lnkp k lnkn k}
+channel ch5 {midp l outp l ap a an a outn l midn l}
 set row_f [expr {$y + 0.3}]
 set y [expr {$row_f + 40.86}]
 channel ch6 {midp l midn l avdd g ap a an a lnkp k lnkn k}
