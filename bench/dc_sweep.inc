@@ -18,7 +18,7 @@ rinn innsrc inn 50
 ecmhigh cmhigh 0 vol='(v(op31) + v(on31))/2'
 ecmlow cmlow 0 vol='(v(op31) + v(on31))/2 - 1m'
 vswitch cmhigh switchin 0
-xswitch switchin 0 cmlow avdd sg13_lv_pmos w=24u l=0.13u ng=4
+xswitch switchin 0 cmlow avdd sg13_lv_pmos w=24u l=0.13u ng=3
 vresistor cmhigh resistorin 0
 xresistor resistorin cmlow 0 rppd w=1u l=10.4u
 

@@ -210,7 +210,7 @@ drop 25.1 [expr {$row_c + 3.6}] ch2 avss
 rect nwell 0 [expr {$row_d - 0.6}] $pitch [expr {$row_d + 9.34}]
 set x 0.6
 foreach part {{8 1 avdd avdd avdd} {8 1 outp ibp avdd} {8 1 outn ibp avdd} {8 1 outn ibp avdd} {8 1 outp ibp avdd}
-              {4 0.13 midp modeb avdd} {4 0.13 midn modeb avdd} {6 0.13 outp eqb outn} {6 0.13 outn eqb outp}
+              {4 0.13 midp modeb avdd} {4 0.13 midn modeb avdd} {6 0.13 outp eqb outn}
               {8 1 avdd avdd avdd}} {
     lassign $part w l d g s
     set gch [expr {$g eq "avdd" ? "ch4" : "ch3"}]
