@@ -17,7 +17,7 @@ vmeasn ibn ibnload 0
 xdn ibnload ibnload 0 0 sg13_lv_nmos w=8u l=1u
 xcn ibnload 0 cap_cmim w=26u l=26u
 vmeasp ibpload ibp 0
-vref ref 0 {0.6+29*6.25m}
+vref ref 0 {0.6+31*6.25m}
 xcm avdd 0 ref ibnload ibpload vbleed mode outifa_cm_loop
 xcp avdd vbleed cap_cmim w=26u l=26u
 

@@ -23,7 +23,8 @@ vresistor cmhigh resistorin 0
 xresistor resistorin cmlow 0 rppd w=1u l=10.4u
 
 * input devices overdriven at full scale: the pair-a device of preamp 1 and the pair-b device of preamp 63,
-* where the outputs swing furthest, copied at their own terminal voltages for the model's saturation voltage
+* where the outputs swing furthest, copied at their own terminal voltages for the model's saturation voltage;
+* the tails are named as in the extracted array
 elowg lowg 0 vol='v(vhp)'
 elowd lowd 0 vol='v(on1)'
 elows lows 0 vol='v(xarray.xp1_taila)'
@@ -44,7 +45,7 @@ veqb eqb 0 {vdd}
 * The latch array is left out: at dc its inputs are gates and draw no current, so the sweep gives the
 * same thresholds without it (equal figures, mismatch samples included, at tt) in about 60% of the time.
 xbias avdd 0 mode ibn ibp outifa_bias
-xcm avdd 0 tap29 ibn ibp vbleed mode outifa_cm_loop
+xcm avdd 0 tap31 ibn ibp vbleed mode outifa_cm_loop
 xth avdd 0 inp inn vhp vhn phi phib outifa_th
 xladder reft refb 0 tap1 tap3 tap5 tap7 tap9 tap11 tap13 tap15 tap17 tap19 tap21 tap23 tap25 tap27 tap29 tap31 tap33 tap35 tap37 tap39 tap41 tap43 tap45 tap47 tap49 tap51 tap53 tap55 tap57 tap59 tap61 tap63 outifa_ladder
 xarray avdd 0 vhp vhn refb reft tap1 tap3 tap5 tap7 tap9 tap11 tap13 tap15 tap17 tap19 tap21 tap23 tap25 tap27 tap29 tap31 tap33 tap35 tap37 tap39 tap41 tap43 tap45 tap47 tap49 tap51 tap53 tap55 tap57 tap59 tap61 tap63 ibn vbleed mode eqb op0 on0 op1 on1 op3 on3 op5 on5 op7 on7 op9 on9 op11 on11 op13 on13 op15 on15 op17 on17 op19 on19 op21 on21 op23 on23 op25 on25 op27 on27 op29 on29 op31 on31 op33 on33 op35 on35 op37 on37 op39 on39 op41 on41 op43 on43 op45 on45 op47 on47 op49 on49 op51 on51 op53 on53 op55 on55 op57 on57 op59 on59 op61 on61 op63 on63 op64 on64 outifa_preamp_array
@@ -123,6 +124,11 @@ meas dc out_cm_v find cm31 when d31=0
 meas dc switch_current find i(vswitch) when d31=0
 meas dc resistor_current find i(vresistor) when d31=0
 let switch_share_pct = 100*resistor_current/(resistor_current + switch_current)
+* a tail net that the array's netlist lacks would float at ground here, so it stops the run
+if vecmin(v(lows)) lt 0.1 or vecmin(v(highs)) lt 0.1
+  echo "the tail nets xp1_taila and xp63_tailb are not in the array's netlist"
+  quit 1
+end
 let low_margin = v(lowd) - v(lows) - @n.xlow.nsg13_lv_nmos[vdss]
 let high_margin = v(highd) - v(highs) - @n.xhigh.nsg13_lv_nmos[vdss]
 meas dc low_margin_v find low_margin at=0.4

@@ -57,7 +57,7 @@ xweq eqb 0 cparasitic c=500f $ estimate, 234 um more of equaliser gates at 1.75 
 xbias avdd 0 mode ibn ibp outifa_bias
 xdn ibn ibn 0 0 sg13_lv_nmos w=8u l=1u $ tail mirror input, as in the array
 xcn ibn 0 cap_cmim w=26u l=26u $ as in the array, 1 pF
-vcmref cmref 0 {0.6+29*6.25m} $ tap 29, the loop's reference in the converter
+vcmref cmref 0 {0.6+31*6.25m} $ tap 31, the loop's reference in the converter
 xcm avdd 0 cmref ibn ibp vbleed mode outifa_cm_loop $ output common-mode loop, as in the converter
 xmp modeb mode avdd avdd sg13_lv_pmos w=1u l=0.13u $ mode inverter, as in the array
 xmn modeb mode 0 0 sg13_lv_nmos w=0.5u l=0.13u $ mode inverter, as in the array

@@ -209,12 +209,14 @@ drop 25.1 [expr {$row_c + 3.6}] ch2 avss
 # bleeds, load switches, equaliser
 rect nwell 0 [expr {$row_d - 0.6}] $pitch [expr {$row_d + 9.34}]
 set x 0.6
-foreach part {{8 1 avdd avdd avdd} {8 1 outp ibp avdd} {8 1 outn ibp avdd} {8 1 outn ibp avdd} {8 1 outp ibp avdd}
+foreach part {{8 1 avdd avdd avdd} {8 0.5 outp ibp avdd} {8 0.5 outn ibp avdd} {8 0.5 outn ibp avdd} {8 0.5 outp ibp avdd}
               {4 0.13 midp modeb avdd} {4 0.13 midn modeb avdd} {6 0.13 outp eqb outn}
               {8 1 avdd avdd avdd}} {
     lassign $part w l d g s
     set gch [expr {$g eq "avdd" ? "ch4" : "ch3"}]
-    set x [expr {[mos sg13_lv_pmos $x $row_d $w $l $d $g $s ch4 $gch ch4 [expr {$g eq "avdd" ? "up" : "down"}]] + 0.3}]
+    # the bleeds keep the footprint of a 1 um gate, centred, so that every strip after them stays put
+    set pad [expr {$g eq "ibp" ? (1.0 - $l) / 2.0 : 0.0}]
+    set x [expr {[mos sg13_lv_pmos [expr {$x + $pad}] $row_d $w $l $d $g $s ch4 $gch ch4 [expr {$g eq "avdd" ? "up" : "down"}]] + 0.3 + $pad}]
 }
 set ntap_x [expr {$x + 0.19}]
 ntap $ntap_x [expr {$row_d + 3.0}] [expr {$ntap_x + 1.3}] [expr {$row_d + 4.2}]

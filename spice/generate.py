@@ -107,7 +107,7 @@ def front():
                                                      "outifa_latch_array", "outifa_bias", "outifa_cm_loop")), "",
              f".subckt outifa_front avdd avss inp inn reft refb mode phi phib eqb strobe dclk vhp vhn {bits}", "",
              "XBIAS avdd avss mode ibn ibp outifa_bias",
-             "XCM avdd avss tap29 ibn ibp vbleed mode outifa_cm_loop",
+             "XCM avdd avss tap31 ibn ibp vbleed mode outifa_cm_loop",
              "XTH avdd avss inp inn vhp vhn phi phib outifa_th",
              f"XLAD reft refb avss {taps} outifa_ladder",
              f"XPRE avdd avss vhp vhn refb reft {taps} ibn vbleed mode eqb {outputs} outifa_preamp_array",

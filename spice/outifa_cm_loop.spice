@@ -5,7 +5,7 @@
 * replica of one preamp output at balance
 XRT tail ibn avss avss sg13_lv_nmos w=8u l=1u $ half a tail, 50 uA
 XRI rep ref tail avss sg13_lv_nmos w=16u l=0.5u ng=4 $ one input device at its balanced current
-XRB rep vbleed avdd avdd sg13_lv_pmos w=8u l=1u ng=2 $ half a bleed
+XRB rep vbleed avdd avdd sg13_lv_pmos w=8u l=0.5u ng=2 $ half a bleed
 XRL1 rep load1 avss rppd w=1u l=25.6u $ twice a load, as two in series
 XRL2 load1 mid avss rppd w=1u l=25.6u
 XRL3 mid load3 avss rppd w=0.5u l=40u

@@ -13,8 +13,8 @@ XB2 outn refb tailb avss sg13_lv_nmos w={16u*k} l=0.5u ng={4*k} $ matched to xb1
 XTB tailb vtail avss avss sg13_lv_nmos w={16u*k} l=1u ng={2*k} $ 100 uA, 0.1 V drop at ss_cold
 
 * bleeds
-XPP outp vbleed avdd avdd sg13_lv_pmos w={16u*k} l=1u ng={4*k} $ 64 uA, 0.6 mV offset share, vsd 0.25 V
-XPN outn vbleed avdd avdd sg13_lv_pmos w={16u*k} l=1u ng={4*k} $ matched to xpp
+XPP outp vbleed avdd avdd sg13_lv_pmos w={16u*k} l=0.5u ng={4*k} $ short for a low saturation voltage, stays saturated at ss_hot; 0.8 mV offset share
+XPN outn vbleed avdd avdd sg13_lv_pmos w={16u*k} l=0.5u ng={4*k} $ matched to xpp
 
 * loads, 7 kohm fast and 28 kohm low power
 XRP1 outp midp avss rppd w={1u*k} l=25.6u $ 6.7 kohm, plus switch

@@ -76,9 +76,9 @@ def test_saturation_probes_are_sized_as_the_input_devices():
     assert "xhigh highd highg highs 0 sg13_lv_nmos w=16u l=0.5u ng=4\n" in sweep
 
 
-def test_loop_references_tap_29_everywhere():
+def test_loop_references_tap_31_everywhere():
     benches = [ROOT / "bench" / name for name in ("dc_sweep.inc", "array_dc.sp", "mode_change.sp", "cm_loop.sp")]
     for bench in benches:
-        assert "outifa_cm_loop" in bench.read_text() and " tap29 ibn ibp vbleed mode outifa_cm_loop" in bench.read_text()
-    assert "XCM avdd avss tap29 ibn ibp vbleed mode outifa_cm_loop" in generator().front()
-    assert "vcmref cmref 0 {0.6+29*6.25m}" in (ROOT / "bench" / "slice_clock.inc").read_text()
+        assert "outifa_cm_loop" in bench.read_text() and " tap31 ibn ibp vbleed mode outifa_cm_loop" in bench.read_text()
+    assert "XCM avdd avss tap31 ibn ibp vbleed mode outifa_cm_loop" in generator().front()
+    assert "vcmref cmref 0 {0.6+31*6.25m}" in (ROOT / "bench" / "slice_clock.inc").read_text()
