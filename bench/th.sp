@@ -45,8 +45,11 @@ xfront avdd 0 inp inn reft refb mode phi phib eqb strobe dclk vhp vhn t0 t1 t2 t
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(strobe) v(avdd) v(inp) v(inn) v(vhp) v(vhn) v(phi) v(phib) v(xfront.xth.phi_b) v(xfront.xth.phi_late) v(xfront.xth.reset_mid) v(xfront.xth.bottom_reset) v(xfront.xth.dummy_p) v(xfront.xth.dummy_n) v(xfront.xth.top_p) v(xfront.xth.bottom_p) v(xfront.xth.gate_p) v(xfront.xth.pass_p) v(xfront.xth.pull_p) v(xfront.xth.cascode_p) v(xfront.xth.top_n) v(xfront.xth.bottom_n) v(xfront.xth.gate_n) v(xfront.xth.pass_n) v(xfront.xth.pull_n) v(xfront.xth.cascode_n) v(xfront.xth.turn_p) v(xfront.xth.turn_n)
+* every node voltage, but not the model-internal nodes of each MOS, for device_stress
+save nointernals
 tran 20p 126.3n 0 250p
+set filetype=binary
+write th_nodes.raw
 let vhd = v(vhp) - v(vhn)
 let vhc = (v(vhp) + v(vhn))/2
 
@@ -134,8 +137,6 @@ print ron_n_060 ron_p_080 ron_n_080 ron_p_100
 * tone record for th_post
 wrdata th.dat vhd v(strobe)
 
-* every node of the T/H, for the peak voltage across each of its devices in th_post
-wrdata th_nodes.dat v(avdd) v(inp) v(inn) v(vhp) v(vhn) v(phi) v(phib) v(xfront.xth.phi_b) v(xfront.xth.phi_late) v(xfront.xth.reset_mid) v(xfront.xth.bottom_reset) v(xfront.xth.dummy_p) v(xfront.xth.dummy_n) v(xfront.xth.top_p) v(xfront.xth.bottom_p) v(xfront.xth.gate_p) v(xfront.xth.pass_p) v(xfront.xth.pull_p) v(xfront.xth.cascode_p) v(xfront.xth.top_n) v(xfront.xth.bottom_n) v(xfront.xth.gate_n) v(xfront.xth.pass_n) v(xfront.xth.pull_n) v(xfront.xth.cascode_n) v(xfront.xth.turn_p) v(xfront.xth.turn_n)
 .endc
 
 .end
