@@ -380,6 +380,161 @@ capacitor after xm4 has let the bottom plate go and before xm9 holds it at the i
 80 mV below ground on the edges of their neighbours, which puts 1.38 to 1.40 V on xlbp, xrp2,
 xrn2 and xm12. In the T/H-only deck phi_late dipped 130 mV before its inverters were widened.
 
+Device stress over the front end and the clock generator
+--------------------------------------------------------
+
+The th bench now judges every device of outifa_front (T/H, ladder, preamp array, latch array and
+bias) and of outifa_clkgen against the 1.32 V limit, through ``measurements.device_stress``, in
+place of the T/H-only check of ``th_post``. The script reads the deck that the run simulated
+(``run.sp`` and ``cells.spice`` in the run folder), follows the hierarchy from the instances xfront
+and xclk down to the kit's devices, and so takes the extracted preamp array with its own device
+names and nets. The voltages come from a binary raw file
+of every node (``save nointernals``, which leaves out the three model-internal nodes of each PSP
+device). An unknown device model, an element other than a wiring R or C, a node missing from the
+raw file, or a raw file whose size does not match its header fails the run.
+
+.. list-table:: Terminal pairs of device_stress
+   :header-rows: 1
+
+   * - Device
+     - Pairs
+   * - sg13_lv_nmos, sg13_lv_pmos
+     - gate-source, gate-drain, drain-source, drain-bulk, source-bulk, and gate-bulk at the instants
+       without a channel
+   * - cap_cmim
+     - across the plates
+   * - rppd
+     - none, since the resistor is poly over field oxide
+   * - cparasitic, extracted R and C
+     - none, wiring only
+
+Gate-bulk counts where the gate is less than 0.6 V past both ends of the channel in the device's own
+sense (NMOS: gate minus the lower of drain and source, PMOS: the higher of drain and source minus
+gate). Only without a channel does the oxide see gate to bulk; with one it sees gate to channel,
+which lies between gate-source and gate-drain. The 0.6 V lies above the kit's largest thresholds
+(0.50 V and 0.47 V at the shortest length), so the rule counts gate-bulk at every instant at which a
+channel may be missing. The figure is ``device_stress_v``, the largest pair from 5 ns on, and the run
+also prints ``junction_stress_v`` (drain-bulk and source-bulk) and ``oxide_stress_v`` (every other
+pair) with the ten largest pairs, their devices and instants.
+
+The raw file holds 2,032 vectors at about 2,800 time points, 45 MB at tt and 48 MB at ff_cold, and
+the script reads it and checks 13,709 pairs of 2,808 devices in 0.7 s of CPU. The whole ``signoff
+sim signoff/outifa.toml th --corner tt`` took 320 s of user CPU with the change and 330 s on commit
+691b9c4 without it, the two run side by side on the same machine, so the added CPU is below what
+the machine's load moves (2026-12-22).
+
+.. list-table:: device_stress on the circuits of commit 6667d35 (``signoff sim signoff/outifa.toml th --corner C``, 2026-12-22)
+   :header-rows: 1
+
+   * - Corner
+     - Figure
+     - Devices above 1.32 V
+     - Largest pair
+   * - tt
+     - 2.061 V
+     - 629
+     - xm13p and xm7p drain-bulk
+   * - ss_hot
+     - 1.959 V
+     - 16
+     - xm13p and xm7p drain-bulk
+   * - ss_cold
+     - 1.962 V
+     - 27
+     - xm13p and xm7p drain-bulk
+   * - ff_cold
+     - 2.209 V
+     - 1,808 of 2,808
+     - xm13n and xm7n drain-bulk
+
+Two findings set the figure. The bootstrap's pull-down diode (xm7) and the device that shorts it
+(xm13) carry the switch gate, which sits at the input plus AVDD, on a drain over the grounded
+substrate, and the diode's source (pull_p) follows about 0.45 V below, so their drain-bulk junctions see
+1.9 to 2.2 V at every corner. The diode's gate-source voltage also stays under 0.6 V there, so the
+rule counts its gate-bulk at the same 2.2 V. No overshoot fix reaches this. The pull-down path would
+have to sit in a well of its own, or be split so that no device with a grounded body touches the
+boosted gate. Apart from the bootstrap, at ff_cold every node that swings from rail to rail counts, since
+AVDD is 1.32 V there: the latch array's worst is 1.538 V (drain-source of xbp2), the clock
+generator's 1.706 V (drain-source of xq2n, where the slow equaliser stage q2d overshoots 0.39 V
+through the gates of xq5), the preamp array's 1.488 V, the bias 1.320 V, and the T/H's gate and
+channel pairs 1.400 V (xlbp drain-source). At tt the latch array (535 devices, 1.422 V on xbp2),
+the preamp array (70 devices, 1.341 V), the clock generator (16) and the T/H (8) exceed 1.32 V. At
+ss_hot and ss_cold it is the T/H (14 devices), the clock generator's xq2n and xq5 (1.36 to 1.38 V)
+and, at ss_cold, 11 latches by up to 9 mV.
+
+Overshoots at ff_cold
+~~~~~~~~~~~~~~~~~~~~~
+
+The overshoots named in the bootstrap note come from overlap kicks. An edge on the gate of an
+inverter couples through the gate-drain overlap onto its output, which still rests on a rail, before
+the output turns, so the output first moves past the rail. phi rises to 1.346 V as e1 rises at the
+hold edge (xphp and xphn, 48 um together). In the T/H, phi_b, phi_late, reset_mid and cascode_p are
+kicked the same way by phi, phi_b and phib. Each fix adds a capacitor from a node that moves the
+other way at the same instant, which cancels the kick instead of slowing the edge. The deck used to
+choose the values holds the T/H and the clock generator with lumped loads (not kept); every figure
+below is from ``signoff sim signoff/outifa.toml th --corner ff_cold`` on 2026-12-22 with the
+circuits of the attempt, against 1.400 V (xlbp drain-source) for the T/H's gate and channel pairs
+and 7.2 ps of crossing before.
+
+.. list-table:: Attempts on the overshoots at ff_cold
+   :header-rows: 1
+
+   * - Attempt
+     - phi over AVDD
+     - Largest T/H node excursion
+     - T/H gate and channel pairs
+     - Crossing
+     - HD3, residue
+   * - Before
+     - 24 mV
+     - phi_late 80 mV, bottom_p 69 mV, cascode_p 65 mV
+     - 1.400 V, xlbp drain-source
+     - 7.2 ps
+     - -63.0 dBc, 0.328 mV
+   * - 1
+     - 21 mV
+     - bottom_p 55 mV, bottom_reset 50 mV, phi_late 23 mV
+     - 1.393 V, xm6n gate-source
+     - 12.0 ps
+     - -61.5 dBc, 0.343 mV
+   * - 2
+     - 19 mV
+     - bottom_reset 61 mV, bottom_p 49 mV, cascode_p 30 mV
+     - 1.385 V, xm6p gate-source
+     - 9.99 ps
+     - -62.2 dBc, 0.356 mV
+   * - 3
+     - 8.7 mV
+     - cascode_p 78 mV, bottom_reset 72 mV, phi_late 66 mV
+     - 1.399 V, xm12n gate-source
+     - 10.13 ps
+     - -63.9 dBc, 0.265 mV
+   * - 4
+     - 8.8 mV
+     - cascode_p 90 mV, phi_late 74 mV, bottom_reset 68 mV
+     - 1.410 V, xm12n gate-source
+     - 10.02 ps
+     - -61.0 dBc, 0.197 mV
+
+Attempt 1 put 45 fF from e2 to phi and from e1 to phib in the clock generator, and in the T/H
+3.4 fF from phib to phi_b, 6 fF from phi to phi_late, from phi to each cascode node, and from phib
+to reset_mid. phi_late, phi_b, reset_mid and cascode_p came within 6 to 23 mV of the rails, but the
+T/H's capacitors on phi push phi up again as phi_late and the cascode nodes follow it, and the
+larger load on phi made it cross 12 ps after phib as tracking starts. Attempt 2 moved the clock
+generator's capacitors to 84 fF on phi and 14 fF on phib to restore the crossing, which came to
+9.99 ps, with no room left and HD3 and the residue slightly worse. The bottom plate still dips as
+tracking starts, because the switch gate draws its charge from the boost capacitor, which no
+capacitor on a phase cancels. Neither is kept. Attempt 3 keeps only the clock generator's pair
+(XPHK 74 fF from e2 to phi, XPBK 18 fF from e1 to phib), which cancels phi's own kick without
+touching the T/H. It takes phi's overshoot from 24 to 9 mV and leaves
+the T/H as it was, but phi's track edge came 10.13 ps after phib's, so th_crossing missed. Attempt
+4 (108 fF on phi, 6 fF on phib), chosen in the lumped deck to bring the two edges 2 ps closer, gave
+10.02 ps. In the th bench both track edges came about 25 ps later with either pair, and their gap
+did not follow the two capacitors as it did in the lumped deck. No attempt is kept, since each
+misses th_crossing at ff_cold or gives worse HD3 and residue there, while the row is set by the
+bootstrap and the latches, which none of them touches. The circuits stay those of commit 6667d35,
+and the row stays in ``signoff/pending``.
+
 Front end shared with the converter
 -----------------------------------
 
