@@ -125,7 +125,14 @@ Four findings stand open and are listed in ``signoff/pending``:
   its window is probably too short there. This was not run further. A load common mode held
   by a replica of the load, or a tail current that follows the resistors, would remove it.
 - At ss_cold_bcs the clock generator bench stopped with a time step too small at node selb
-  (the low-power select NAND) 3.7 ns into the run.
+  (the low-power select NAND) 3.7 ns into the run. The stop came with the former T/H: with the
+  outifa_th of commit f7d3838 and today's clock generator and bench it stops again at 3.742 ns,
+  while the T/H of commit 6667d35 runs to the end with a crossing of 1.31 ps and a skew of 3.79 ps
+  in both modes (``signoff sim bench/design.toml clkgen --corner ss_cold_bcs --samples 0``,
+  2026-12-22, 67 s of CPU). In fast mode selb is static, held high through xpb of the NAND, and the
+  step collapses shortly before the first hold edge at 3.93 ns, so it was a stall of the solver on
+  the former bootstrap's hold edge rather than a node that never settles. The cause inside the
+  former T/H was not traced further, and the bench needs no change.
 - At ff_hot_low phi and phib cross 10.15 ps apart at the track-and-hold, against 10 ps.
 
 The ``th`` record that was refused at ss_cold_bcs and ss_hot_bcs, its tone 0.0023 and 0.0039 of
