@@ -87,7 +87,7 @@ are from commit 7ab45af (2026-12-21). ``bias_startup`` also runs at 0 and 85 C a
      - 0.33
    * - ``clkgen``: crossing and skew (ps)
      - 7.8 and 5.2
-     - **stopped**
+     - 1.3 and 3.8 on commit 6667d35 (stopped on 7ab45af)
      - 4.5 and 3.8
      - 4.7 and 5.0
    * - ``th``: residue (mV), HD3 (dBc)
