@@ -467,14 +467,13 @@ Overshoots at ff_cold
 
 The overshoots named in the bootstrap note come from overlap kicks. An edge on the gate of an
 inverter couples through the gate-drain overlap onto its output, which still rests on a rail, before
-the output turns, so the output first moves past the rail. phi rises to 1.346 V as e1 rises at the
+the output turns, so the output first moves past the rail. phi rises to 1.344 V as e1 rises at the
 hold edge (xphp and xphn, 48 um together). In the T/H, phi_b, phi_late, reset_mid and cascode_p are
 kicked the same way by phi, phi_b and phib. Each fix adds a capacitor from a node that moves the
-other way at the same instant, which cancels the kick instead of slowing the edge. The deck used to
-choose the values holds the T/H and the clock generator with lumped loads (not kept); every figure
+other way at the same instant, which cancels the kick instead of slowing the edge. The values were
+chosen in a deck of the T/H and the clock generator with lumped loads (not kept). Every figure
 below is from ``signoff sim signoff/outifa.toml th --corner ff_cold`` on 2026-12-22 with the
-circuits of the attempt, against 1.400 V (xlbp drain-source) for the T/H's gate and channel pairs
-and 7.2 ps of crossing before.
+circuits of the attempt on commit 6667d35.
 
 .. list-table:: Attempts on the overshoots at ff_cold
    :header-rows: 1
@@ -515,6 +514,24 @@ and 7.2 ps of crossing before.
      - 1.410 V, xm12n gate-source
      - 10.02 ps
      - -61.0 dBc, 0.197 mV
+   * - 5
+     - 9.1 and 7.9 mV
+     - as attempt 3
+     - as attempt 3
+     - 11.65 and 11.44 ps
+     - -62.8 dBc, 0.440 mV and -61.6 dBc, 0.281 mV
+   * - 6
+     - 11.9 mV
+     - as attempt 3
+     - as attempt 3
+     - 9.41 ps
+     - -61.6 dBc, 0.298 mV
+   * - 7
+     - 11.3 mV
+     - phi_late 73 mV, cascode_p 73 mV, bottom_p 67 mV
+     - 1.397 V, xm6p gate-source
+     - 6.47 ps
+     - -63.7 dBc, 0.288 mV
 
 Attempt 1 put 45 fF from e2 to phi and from e1 to phib in the clock generator, and in the T/H
 3.4 fF from phib to phi_b, 6 fF from phi to phi_late, from phi to each cascode node, and from phib
@@ -522,18 +539,26 @@ to reset_mid. phi_late, phi_b, reset_mid and cascode_p came within 6 to 23 mV of
 T/H's capacitors on phi push phi up again as phi_late and the cascode nodes follow it, and the
 larger load on phi made it cross 12 ps after phib as tracking starts. Attempt 2 moved the clock
 generator's capacitors to 84 fF on phi and 14 fF on phib to restore the crossing, which came to
-9.99 ps, with no room left and HD3 and the residue slightly worse. The bottom plate still dips as
-tracking starts, because the switch gate draws its charge from the boost capacitor, which no
-capacitor on a phase cancels. Neither is kept. Attempt 3 keeps only the clock generator's pair
-(XPHK 74 fF from e2 to phi, XPBK 18 fF from e1 to phib), which cancels phi's own kick without
-touching the T/H. It takes phi's overshoot from 24 to 9 mV and leaves
-the T/H as it was, but phi's track edge came 10.13 ps after phib's, so th_crossing missed. Attempt
-4 (108 fF on phi, 6 fF on phib), chosen in the lumped deck to bring the two edges 2 ps closer, gave
-10.02 ps. In the th bench both track edges came about 25 ps later with either pair, and their gap
-did not follow the two capacitors as it did in the lumped deck. No attempt is kept, since each
-misses th_crossing at ff_cold or gives worse HD3 and residue there, while the row is set by the
-bootstrap and the latches, which none of them touches. The circuits stay those of commit 6667d35,
-and the row stays in ``signoff/pending``.
+9.99 ps, with no room left and HD3 and the residue worse. The bottom plate still dips as tracking
+starts, because the switch gate draws its charge from the boost capacitor, which no capacitor on a
+phase cancels.
+
+Attempts 3 to 7 keep the T/H as it was and cancel only phi's own kick, with xphk from e2 to phi and
+xpbk from e1 to phib. With 74 and 18 fF (attempt 3) phi's overshoot fell to 9 mV, but phi's track
+edge came 10.13 ps after phib's. The lumped deck did not predict the crossing of the th bench: 108
+and 6 fF (attempt 4), chosen there to bring the edges 2 ps closer, gave 10.02 ps. xphk loads phi
+while it turns and e1 carries xpbk, so the th bench's phi edge is late by the time e1 takes. A wider
+xphp (36 um, attempt 5, with 45 and 45 fF and with 74 and 18 fF) loads e1 further and made it
+worse, a narrower one (28 um, attempt 6) gave 9.41 ps. Attempt 7 keeps 74 and 18 fF and makes xe1
+25% wider (10 um and 5 um), which brings e1 back to e2 and the track crossing to 6.47 ps at
+ff_cold, with HD3 and the residue better there too. At the other corners the hold edges drift
+apart instead: the hold crossing is 9.55 ps at tt (2.18 ps before) and 19.04 ps at ss_hot (4.98 ps
+before), where HD3 is also 0.13 dB worse (-38.27 against -38.41 dBc). No attempt is kept, and the
+circuits stay those of commit 6667d35.
+
+The T/H's own kicks (phi_late, cascode_p, bottom_p) are not fixed either, since their capacitors on
+phi undo phi's fix and the crossing, and the row is set by the bootstrap's junctions and the latches
+in any case. It stays in ``signoff/pending`` with its figures above.
 
 Front end shared with the converter
 -----------------------------------
