@@ -420,7 +420,7 @@ pair) with the ten largest pairs, their devices and instants.
 The raw file holds 2,032 vectors at about 2,800 time points, 45 MB at tt and 48 MB at ff_cold, and
 the script reads it and checks 13,709 pairs of 2,808 devices in 0.7 s of CPU. The whole ``signoff
 sim signoff/outifa.toml th --corner tt`` took 254.0 s of user CPU on commit 6667d35 and 253.4 s on
-commit 691b9c4 without the change, the two run side by side on an otherwise idle machine
+commit 691b9c4 without the change, the two run side by side on the same machine
 (2026-12-22), so the change adds about 0.7 s, and 59 MB to ngspice's memory.
 
 .. list-table:: device_stress on the circuits of commit 6667d35 (``signoff sim signoff/outifa.toml th --corner C``, 2026-12-22)
