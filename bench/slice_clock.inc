@@ -59,5 +59,7 @@ xdn ibn ibn 0 0 sg13_lv_nmos w=8u l=1u $ tail mirror input, as in the array
 xcn ibn 0 cap_cmim w=26u l=26u $ as in the array, 1 pF
 vcmref cmref 0 {0.6+31*6.25m} $ tap 31, the loop's reference in the converter
 xcm avdd 0 cmref ibn ibp vbleed mode outifa_cm_loop $ output common-mode loop, as in the converter
+xcp avdd vbleed cap_cmim w=26u l=26u $ as in the array, 1 pF
+xwbl vbleed 0 cparasitic c=5p $ estimate, the bleed gates of the other preamps, 640 um2 of gate
 xmp modeb mode avdd avdd sg13_lv_pmos w=1u l=0.13u $ mode inverter, as in the array
 xmn modeb mode 0 0 sg13_lv_nmos w=0.5u l=0.13u $ mode inverter, as in the array

@@ -1262,3 +1262,187 @@ capacitor meets the 700 MHz of th_bandwidth at ss_hot by 2 MHz, but costs 2.3 dB
 stays listed. ss_cold was not run. Bandwidth is to be had from the hold capacitor only once the
 preamps' input devices stay saturated when overdriven, which is the same change that the HD3 and
 residue rows wait for.
+
+Output common mode at the slow corners
+--------------------------------------
+
+The constant-gm bias sets its currents by 1/(mu R^2), so the drop across each preamp load, the
+tail share less the bleed times the load, grows as mobility and the rppd sheet resistance fall.
+With the bleeds a fixed mirror of the bias the output common mode was 0.676 V at ss_hot and
+0.63 V at the crossings with best-case passives (``dc_fast``, 2026-12-22 and ``make crossings`` on
+commit 99252a1), where the PMOS averaging switches and the equaliser lose their gate drive and the
+input devices their headroom.
+
+The bleeds are now set by a loop, outifa_cm_loop, placed beside the bias block. A replica of one
+preamp output at balance (half a tail, one input device at its balanced 50 uA with its gate on
+tap 31, half a bleed and twice a load with its mode switch) is held at tap 31 (0.794 V) by an
+amplifier that drives the bleed gates of the array and of the replica. The amplifier takes the bias
+block's bleed current as its tail (32 uA in fast mode, 8 uA in low-power mode), so that its
+bandwidth follows the mode, and the array's 1 pF bleed-gate capacitor with the bleeds' gates sets
+the dominant pole. The tails, and so the gain and the power, are not changed by the loop. The
+replica and the amplifier's output branches add about 80 uA in fast mode.
+
+Two amplifiers failed before the present one, both in operating points at ss_hot on the schematic
+array (2026-12-22):
+
+* An NMOS pair of 4 um x 2 um with a PMOS mirror load. The mirror's diode needed 0.80 V of gate
+  drive at ss_hot, which left the pair's drains at 0.28 V, below its tail. The loop stood at its
+  limit with the bleed gates at 0.30 V and the replica at 0.85 V, 56 mV above its reference.
+* A short pair (8 um x 0.25 um), whose higher threshold lowers the tail, with the same single
+  mirror. To carry 63 uA at ss_hot the bleeds need their gates at 0.37 V, and the pair's output
+  device then had 31 mV across it. The replica sat at 0.733 V.
+
+The bleed gates sit below the pair's tail at ss_hot, so the output must be free to go below the
+input pair. The present amplifier is the three-mirror (symmetrical) form, whose output is a PMOS
+mirror against an NMOS mirror and can swing to within a saturation voltage of either rail.
+
+With the reference on tap 31 and the bleeds 16 um x 1 um, the bleeds were in triode at ss_hot
+(0.28 V across them against a saturation voltage of 0.32 V), the array gain fell from 2.69 to
+2.49 and the second step from each end reached 0.106 LSB (``dc_fast`` on the schematic array,
+without mismatch). Lower references helped slowly (tap 29: 0.092 LSB, tap 27: 0.079 LSB) while
+eating the common-mode margin, and bleeds twice as wide (0.071 LSB, gain 2.79) would not fit the
+slot. Bleeds of half the length at the same width have a lower saturation voltage and the same
+footprint, since they are drawn centred in the place of the 1 um ones: 0.074 LSB and a gain of
+2.71 on the schematic array at tap 31. Their threshold sigma is 0.78 mV against 0.55 mV, which
+raises a slice's offset share from the bleeds to about 0.8 mV.
+
+The drawn array sits 14 mV lower than the schematic one for the same bleed gates (0.758 V against
+0.772 V at ss_hot with the reference on tap 29, ``cmx`` operating points on commit 51c52c2), from
+the layout's own device geometry, which the schematic replica does not share. The reference was
+therefore kept on tap 31. On the drawn array (``signoff sim signoff/outifa.toml dc_fast`` and
+``dc_lp`` at each corner without mismatch, commit 8e05c75, 2026-12-22):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Common mode, fast (V)
+     - Common mode, low power (V)
+     - Array gain, fast
+     - Edge DNL, fast (LSB)
+     - Edge DNL, low power (LSB)
+   * - tt
+     - 0.787
+     - 0.788
+     - 3.23
+     - 0.026
+     - 0.039
+   * - ss_hot
+     - 0.776
+     - 0.780
+     - 2.78
+     - 0.087
+     - 0.063
+   * - ss_cold
+     - 0.784
+     - 0.785
+     - 3.16
+     - 0.024
+     - 0.045
+   * - ff_cold
+     - 0.794
+     - 0.793
+     - 3.37
+     - 0.022
+     - 0.051
+   * - ff_hot_low (crossing)
+     - 0.776
+     - 0.777
+     - 2.49
+     - 0.130
+     - 0.148
+   * - ss_hot_bcs (crossing)
+     - 0.772
+     - 0.777
+     - 2.66
+     - 0.131
+     - 0.067
+
+At the crossings the common mode holds, but the end steps stay over 0.1 LSB: at ff_hot_low the
+array gain is 2.49 and the INL 0.22 LSB, so the termination, trimmed at tt, no longer matches the
+averaging there.
+
+Averaging switches at the output common mode
+--------------------------------------------
+
+Each averaging switch (XSA) shorts the low-power segment of its averaging resistor, so in fast mode
+it stands in series with the fast-mode averaging resistor XRA. At the output common mode a 4 um
+PMOS with its gate at 0 V measured 1.28 kOhm at tt, 1.56 at ss_hot, 1.65 at ss_cold and 1.02 at
+ff_cold (operating points at 0.79 V, 2026-12-22), about 40% of the fast-mode averaging resistance,
+and the share changed with the corner while the termination does not. The switch is now 24 um
+(three fingers of 8 um, the tallest that the PMOS row takes), 0.17 to 0.28 kOhm at the same level.
+XRA was lengthened from 7.4 um to 10.4 um so that the fast-mode total at tt keeps the value that
+the termination was trimmed against, and XRB shortened from 11.4 um to 9.8 um so that the
+low-power total, XRA plus XRB, stays at about 7.9 kOhm. ``dc_fast`` prints the switch's share of
+the fast-mode averaging resistance from a copy of XSA and XRA held at the output common mode with
+1 mV across each: 6.5% (ff_cold) to 8.7% (ss_cold) on the drawn array, and 10.2% at ss_hot_bcs.
+
+Equaliser width against the overdrive recovery
+----------------------------------------------
+
+A 12 um equaliser was tried with the loop in place, so that the preamp outputs clear faster after
+a full-scale overdrive. On the schematic array at ss_hot the shift came out at 2.20 mV, against
+0.93 mV with the 6 um equaliser and the same loop (``signoff sim signoff/outifa.toml overdrive
+--corner ss_hot --schematic``, 2026-12-22), and 2.28 mV with the 12 um equaliser and the old 4 um
+averaging switches, so the averaging switches play no part. The wider equaliser was not kept. At
+the loop's common mode the 6 um one measures about 1 kOhm at ss_hot, against 2.28 kOhm at the old
+0.66 V.
+
+Input devices at full scale
+---------------------------
+
+``dc_fast`` prints the drain-source voltage over the saturation voltage of the most overdriven
+input devices at full-scale input, the pair-a device of preamp 1 at +0.4 V and the pair-b device of
+preamp 63 at -0.4 V, where the outputs swing furthest. A copy of each device held at their terminal
+voltages gives the model's saturation voltage. On the drawn array the margin is -175 mV at tt,
+-231 mV at ss_hot, -137 mV at ss_cold and -171 mV at ff_cold (commit 8e05c75): the overdriven
+devices are deep in triode at every corner, because the swing clamps hold the low output about
+50 mV above the tail (0.49 V against 0.45 V at tt). Raising the common mode does not change that.
+The th bench at ss_hot on the drawn array gives an HD3 of -40.2 dBc and a residue of 4.19 mV,
+against -38.4 dBc and 4.49 mV before the loop (commit 8e05c75 and the CI run of commit 79c41ad), so
+the compression of the held signal is only slightly smaller. What it needs is a clamp that holds
+the overdriven output above the tail by a saturation voltage, which the present swing clamps,
+long NMOS diodes across the outputs, cannot do without limiting the linear range of the preamps
+near their thresholds.
+
+The loop's own rows come from ``cm_loop``, which ramps AVDD and the mode pin from 0 V in 100 ns
+with the bias, the ladder and the drawn array, reads the output common mode 2 us after AVDD
+reaches 1.08 V against the operating point, and then takes the loop gain from the replica's
+closed-loop response to the references, L = H/(1 - H). On commit 8e05c75 (2026-12-22) the start-up
+error is below 0.1 uV at every corner in both modes, and:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Loop gain at 1 kHz, fast / low power (dB)
+     - Unity gain, fast / low power (MHz)
+     - Phase margin, fast / low power (degrees)
+   * - tt
+     - 40.0 / 45.9
+     - 14.1 / 8.2
+     - 70.9 / 64.3
+   * - ss_hot
+     - 38.7 / 44.4
+     - 11.2 / 7.1
+     - 73.6 / 66.2
+   * - ss_cold
+     - 38.8 / 43.2
+     - 10.6 / 6.1
+     - 72.5 / 65.6
+   * - ff_cold
+     - 39.5 / 46.1
+     - 15.0 / 9.3
+     - 70.2 / 63.1
+
+Overdrive recovery with the loop
+--------------------------------
+
+With the loop the equaliser sees 0.78 V rather than 0.66 V at ss_hot, and the overdrive shift on
+the drawn array fell from 9.55 to 4.10 mV at ss_hot, while ss_cold stayed at 3.47 mV against 3.43
+(``signoff sim signoff/outifa.toml overdrive`` on commit 8e05c75, against the CI run of commit
+79c41ad). A copy of the bench that also reads the held difference at the strobe (2026-12-22, same
+commit) gives 2.07 mV of the 4.10 mV at ss_hot already on the hold nodes: the T/H has not settled
+from the full-scale sample in one track phase, since it tracks at 440 MHz there with the array's
+gates on its hold nodes (``th_bandwidth``). The other 2 mV is the preamps' own memory. The row
+therefore waits on the T/H's bandwidth as well as on the array, and stays listed.

@@ -286,3 +286,63 @@ from the top of the range down was refused (L6).
      - A sweep that falls from its first row to its last is read in rising order; one that
        turns back is refused.
      - tests of measurements/dnl_post.py in both directions
+
+Review of the supply grid, the model's front end and the T/H stress
+-------------------------------------------------------------------
+
+The landing of commit 3a0aae5 was reviewed against the files and the records of a clean-clone CI
+run of the same commit, with one DC sweep of the array's switches at ss_hot. R12 and R13 were
+closed there. The findings below were answered on the circuits of commit 8e05c75 and the stress
+measurement merged after it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R17
+     - The fast-mode averaging switches (4 um) and the equaliser (6 um) sat at the output common
+       mode, 0.66 V at ss_hot, with their gates at 0 V: 3.39 and 2.28 kOhm, so the fast-mode
+       averaging resistance was about twice its value and moved with the corner while the
+       termination did not. End steps of 0.105 to 0.124 LSB at ss_hot, against 0.025 LSB at tt,
+       which the edge rows, run at tt alone, did not see.
+     - major
+     - An output common-mode loop (outifa_cm_loop) holds the outputs at 0.776 to 0.794 V at every
+       corner, 0.772 V at the crossings. The averaging switches are 24 um, 6.5 to 8.7% of the
+       fast-mode averaging resistance, and the bleeds 0.5 um long so that they stay saturated at
+       ss_hot. Edge DNL at most 0.087 LSB (fast) and 0.063 LSB (low power) on the drawn array.
+       The overdrive shift fell from 9.55 to 4.10 mV at ss_hot, half of it from the T/H's settling,
+       and stays listed.
+     - ``edge_dnl`` and ``edge_dnl_lp``, ``output_common_mode`` and ``output_common_mode_lp``,
+       ``switch_share``, ``cm_loop_phase_margin``, ``cm_loop_startup`` at every corner;
+       ``overdrive_recovery`` and ``input_saturation_margin`` open in ``signoff/pending``
+   * - R18
+     - The stress row covered outifa_th alone and left out the bulk pairs, while phi reached
+       1.344 V at ff_cold across devices of the clock generator.
+     - major
+     - ``device_stress`` takes every terminal pair of every device of outifa_front and
+       outifa_clkgen from the run's own netlist, the bulk junctions among them, and gate to bulk
+       wherever no channel forms. It finds the bootstrap's pull-down devices (xm7, xm13), whose
+       drains carry the boosted gate over the grounded substrate, at 1.96 to 2.21 V at every
+       corner. Seven attempts on the clock-edge overshoots at ff_cold each broke the phase
+       crossing at ff_cold or ss_hot, so none was kept.
+     - ``device_stress`` at every corner; open in ``signoff/pending``
+   * - R19
+     - th_bandwidth's reason used 3.1 to 3.5 pF on the hold node, where the model's own figures
+       give 4.13 pF, so the switch was the wrong lever.
+     - minor
+     - The reason now gives 4.14 pF from the bench's own bandwidth and on-resistance. A th run at
+       ss_hot with the hold capacitor as the only change gives 575 MHz at 1.0 pF and 702 MHz at
+       0.5 pF, with HD3 and residue worse on rows already missed, so the 1.5 pF stays.
+     - ``th`` at ss_hot, recorded in the design notes
+   * - R20
+     - The datasheet's table of model parameters was labelled as from an older commit than the
+       figures above it.
+     - minor
+     - ``python -m measurements.results_table --parameters`` writes the table from the parameter
+       files that ``model_slow`` leaves in a run, between markers, with the run named.
+     - tests of the generator on a known parameter file
