@@ -177,11 +177,42 @@ the slow corner.
      - 4.0 mV (design target 3.3 mV)
    * - Array gain at the latch inputs and output common mode, fast mode, sample 1
      - 3.25 and 0.84 V (tt), 2.65 and 0.66 V (ss_hot), 3.20 and 0.77 V (ss_cold), 3.44 and
-       0.98 V (ff_cold)
+       0.98 V (ff_cold), before the common-mode loop
      - none (plan: gain 3 after averaging, common mode 0.75 to 0.95 V)
 
-The output common mode at ss_hot lies under the 0.75 V of the plan, which costs gain there. The
-replica loop that would hold it is not built (``signoff/pending``).
+.. list-table:: Output common-mode loop, drawn array without mismatch (``signoff sim signoff/outifa.toml`` of ``dc_fast``, ``dc_lp`` and ``cm_loop`` on commit 8e05c75, 2026-12-22)
+   :header-rows: 1
+
+   * - Figure
+     - Result
+     - Limit
+   * - Output common mode at a preamp's threshold, fast and low-power mode
+     - 0.776 to 0.794 V and 0.780 to 0.793 V over the four corners; 0.772 V at the crossing
+       ss_hot_bcs
+     - at least 0.75 V (the project's own)
+   * - Array gain at the latch inputs, fast mode
+     - 3.23 (tt), 2.78 (ss_hot), 3.16 (ss_cold), 3.37 (ff_cold)
+     - none
+   * - Edge DNL, fast and low-power mode, each corner
+     - at most 0.087 LSB (ss_hot) and 0.063 LSB (ss_hot)
+     - 0.1 LSB (the project's own)
+   * - Averaging switch's share of the fast-mode averaging resistance
+     - 6.5% (ff_cold) to 8.7% (ss_cold)
+     - 15% (the project's own)
+   * - Loop gain at 1 kHz, unity-gain frequency and phase margin, both modes
+     - 38.7 to 46.1 dB, 6.1 to 15.0 MHz, 63.1 to 73.6 degrees
+     - phase margin at least 60 degrees (the project's own)
+   * - Output common mode 2 us after AVDD reaches 1.08 V from 0 V, against its settled value
+     - within 0.1 uV, both modes, each corner
+     - 5 mV (the project's own)
+   * - Most overdriven input devices at full scale, drain-source over saturation voltage
+     - -175 mV (tt), -231 mV (ss_hot), -137 mV (ss_cold), -171 mV (ff_cold)
+     - at least 0 (the project's own), missed
+
+The loop (outifa_cm_loop) holds a replica of one preamp output at balance at tap 31 by driving the
+bleed gates of the replica and of the array. Its amplifier takes the bias block's bleed current
+as its tail, so the mode scales it with the rest of the bias. The tails, and so the power, are not
+set by the loop; the replica and the amplifier's output branches add about 80 uA in fast mode.
 
 .. list-table:: Blocks, fast mode, extracted array (the CI run of commit 79c41ad, but the latch decision time, from ``signoff sim`` on 2026-12-21)
    :header-rows: 1

@@ -8,7 +8,9 @@ at 250 MS/s, or at 62.5 MS/s in a low-power mode selected by the `mode` pin. The
 A bootstrapped track-and-hold samples onto cap_cmim hold capacitors that drive 32
 double-balanced differential-difference preamps directly. The preamps take their thresholds
 from a 64-unit rppd ladder, their outputs are joined by averaging resistors, and an end dummy
-at each end terminates the averaging network. 63 StrongARM latches compare either the two
+at each end terminates the averaging network. A common-mode loop holds the preamp outputs at
+tap 31 of the ladder (0.79 V) at every corner by setting the bleed currents from a replica of one
+preamp output. 63 StrongARM latches compare either the two
 outputs of one preamp or one output each of two neighbours, so the preamps interpolate by two.
 A bubble-correcting encoder in SystemVerilog turns the thermometer code into binary and runs
 inside ngspice through d_cosim. No offset is trimmed.
@@ -17,7 +19,7 @@ inside ngspice through d_cosim. No offset is trimmed.
 inp,inn --50R--> outifa_th --vhp,vhn--> outifa_preamp_array --op/on--> outifa_latch_array --t[62:0]--> outifa_encoder --> code[5:0]
 reft,refb --50R--> outifa_ladder --taps--^        ^ tails, bleeds          ^ strobe                   ^ dclk
 clk --50R--> outifa_clkgen --phi,phib--> T/H, --eqb--> preamps, --strobe--> latches, --dclk--> encoder
-mode --> outifa_bias (x1 or x1/4) --> preamp tails and bleeds; mode --> array loads (x1 or x4); mode --> clkgen (clk or clk/4)
+mode --> outifa_bias (x1 or x1/4) --> preamp tails, outifa_cm_loop (replica on tap31) --> bleed gates; mode --> array loads (x1 or x4); mode --> clkgen (clk or clk/4)
 ```
 
 ## Results
@@ -94,9 +96,10 @@ by 0.42% (ff_cold, same run).
 ![Preamp array layout](doc/outifa_preamp_array.png)
 
 Every row that is not met stands in `signoff/pending` with its best figure: the track-and-hold's
-residue at the strobe, HD3 at ss_hot read at the hold node, bandwidth at the slow corners and
-device stress at ff_cold, the overdrive recovery at the slow corners with the drawn array, the
-preamp common-mode loop, which is not built, and four cases found at the crossings.
+residue at the strobe, HD3 at ss_hot read at the hold node and bandwidth at the slow corners, the
+overdrive recovery at the slow corners with the drawn array, the device stress over the front end
+and the clock generator, whose bootstrap junctions see up to 2.2 V, the saturation margin of the
+overdriven input devices at full scale, and two cases found at the crossings.
 
 The model takes the front end where the decisions are made, at the latch inputs referred back
 through the array's DC thresholds, and gives 34.98 dB at ss_hot and 35.68 dB at ss_cold against
