@@ -9,8 +9,10 @@ outifa_th on the chip's own clock generator and front end
 * 31 clock periods of 2,100 transistors take too long at the kit's usual tolerances, so the truncation
 * error is relaxed as in the full-chip runs. KLU takes a fifth less time. Its first, plain Newton
 * attempt at the operating point meets a singular matrix at tt, so the operating point starts with
-* gmin stepping, which every corner needs anyway.
-.options reltol=1e-3 trtol=20 klu noopiter
+* gmin stepping, which every corner needs anyway. With 1 um latch inputs (the planted latch fault)
+* gmin stepping at ss_cold failed within ngspice's 100 Newton iterations a step and found the point
+* with 1000, so the limit is raised: a limit on the search alone, which leaves the circuit as it is.
+.options reltol=1e-3 trtol=20 klu noopiter itl1=1000
 
 * supply, mode, references and clock from 50 ohm with 50 ps edges
 * The clock starts high, so that the operating point is found in track with the held nodes driven.

@@ -263,7 +263,7 @@ set by the loop; the replica and the amplifier's output branches add about 80 uA
 
 The latch decision time and the slice figures come from the slice bench and from a latch bench
 outside the sign-off; the strobe skew comes from the clock generator bench with the schematic
-array. The crossings of the operating ranges are in doc/crossings.rst.
+array. The runs at the crossings of the operating ranges are in "Crossings of the operating ranges".
 
 .. image:: ramp_fast_tt.png
 .. image:: dnl_fast_tt.png

@@ -1446,3 +1446,21 @@ commit) gives 2.07 mV of the 4.10 mV at ss_hot already on the hold nodes: the T/
 from the full-scale sample in one track phase, since it tracks at 440 MHz there with the array's
 gates on its hold nodes (``th_bandwidth``). The other 2 mV is the preamps' own memory. The row
 therefore waits on the T/H's bandwidth as well as on the array, and stays listed.
+
+Operating point of the T/H deck under the planted latch fault
+-------------------------------------------------------------
+
+The clean-clone CI run of commit 8ba8ab9 ended in SIGNOFF FAIL on the planted latch fault alone:
+its model run at ss_cold stopped before the transient, so the model row gave no value there and
+the fault counted as not caught. With the latch input pair at 1 um, gmin stepping of the T/H
+deck's operating point at ss_cold failed, then source stepping and the transient's own fallback
+(a singular matrix at a ladder resistor's internal node), and ngspice wrote no record. The same
+deck with the drawn 10 um pair found its point by gmin stepping in 8.7 s. The loop's amplifier and
+the 63 latches' set-reset stages are all high-gain. Raising ngspice's limit of 100 Newton
+iterations a step of the search to 1000 (``itl1=1000``) found the point in 25 s; a node shunt of
+1 GOhm (``rshunt=1e9``) found it as well, but changes the circuit, and is not used. The th bench,
+whose lines the model's deck takes, now carries the raised limit. With it the fault's model gives
+34.09 dB at ss_cold (met) and 33.20 dB at ss_hot (missed, so the fault is caught), against
+35.12 dB at ss_hot without the fault in that CI run (``signoff sim signoff/outifa.toml
+model_slow`` at each slow corner on a copy of the project with the fault's patch applied,
+2026-12-22, 454 s and 404 s of user CPU).

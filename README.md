@@ -35,8 +35,8 @@ estimated wire loads, and the drawn preamp array from its extraction with capaci
 in the converter's benches or with the wiring's resistance as well (RC) in its own configuration.
 Corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, 0 C) and ff_cold (1.32 V,
 0 C), with the passives' worst case on the slow corners and best case on the fast one. The
-datasheet (doc/datasheet.rst) gives ports, timing and the block figures, and doc/crossings.rst
-the runs at the crossings of the operating ranges.
+[Outifa datasheet](doc/datasheet.rst) gives ports, timing and the block figures, and
+[Crossings of the operating ranges](doc/crossings.rst) the runs at the crossings.
 
 | Row | Limit | Worst | Unit | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
