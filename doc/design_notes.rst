@@ -1397,7 +1397,9 @@ preamp 63 at -0.4 V, where the outputs swing furthest. A copy of each device hel
 voltages gives the model's saturation voltage. On the drawn array the margin is -175 mV at tt,
 -231 mV at ss_hot, -137 mV at ss_cold and -171 mV at ff_cold (commit 8e05c75): the overdriven
 devices are deep in triode at every corner, because the swing clamps hold the low output about
-50 mV above the tail (0.49 V against 0.45 V at tt). Raising the common mode does not change that.
+50 mV above the tail (0.49 V against 0.45 V at tt). Raising the common mode does not change that
+sign, though it moves the margin and the held signal's linearity (output common mode against the
+held signal, below).
 The th bench at ss_hot on the drawn array gives an HD3 of -40.2 dBc and a residue of 4.19 mV,
 against -38.4 dBc and 4.49 mV before the loop (commit 8e05c75 and the CI run of commit 79c41ad), so
 the compression of the held signal is only slightly smaller. What it needs is a clamp that holds
@@ -1464,3 +1466,69 @@ whose lines the model's deck takes, now carries the raised limit. With it the fa
 35.12 dB at ss_hot without the fault in that CI run (``signoff sim signoff/outifa.toml
 model_slow`` at each slow corner on a copy of the project with the fault's patch applied,
 2026-12-22, 454 s and 404 s of user CPU).
+
+Output common mode against the held signal
+------------------------------------------
+
+The clean-clone CI run of commit 4de61fe gave the T/H rows at their worst at ff_cold, not at
+ss_hot: a residue of 5.85 mV and an HD3 of -39.8 dBc there, and 5.05 mV and -41.0 dBc at tt,
+against 0.33 mV and -63.0 dBc at ff_cold and 3.45 mV and -45.3 dBc at tt in the CI run of commit
+79c41ad, before the loop. Without the loop the output common mode followed the corner (0.98 V at
+ff_cold, 0.84 V at tt, 0.66 V at ss_hot); the loop holds it at 0.79 V at every corner, which
+raised it at ss_hot and lowered it at tt and ff_cold. Across the corners of both runs the held
+signal is the more linear the higher the common mode, so the overdriven preamps' input devices,
+whose drains are the outputs, load the hold nodes through the hold as their common mode falls.
+
+The loop's reference was moved to higher odd taps of the ladder in copies of the project
+(``signoff sim signoff/outifa.toml`` with ``--samples 0`` on commit 4de61fe with the reference
+changed in the front end and the benches, 2026-12-22; tap 31 from the CI run of that commit):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reference
+     - Common mode at ss_hot, fast (V)
+     - th_residue, tt / ss_hot / ss_cold / ff_cold (mV)
+     - th_hd3, tt / ss_hot / ss_cold / ff_cold (dBc)
+     - edge_dnl at ss_hot, fast / low power (LSB)
+   * - tap 31, 0.794 V
+     - 0.776
+     - 5.05 / 4.19 / 2.35 / 5.85
+     - -41.0 / -40.2 / -49.6 / -39.8
+     - 0.087 / 0.063
+   * - tap 39, 0.844 V
+     - 0.832
+     - 3.29 / 3.86 / not run / 3.95
+     - -46.0 / -43.5 / not run / -44.8
+     - 0.142 / 0.093
+   * - tap 43, 0.869 V
+     - 0.860
+     - 2.36 / 3.20 / not run / 2.54
+     - -48.9 / -46.6 / not run / -48.8
+     - 0.168 / 0.135
+   * - tap 47, 0.894 V
+     - 0.888
+     - 1.61 / 2.16 / 0.19 / 1.58
+     - -52.3 / -51.9 / -56.5 / -53.9
+     - 0.179 / 0.190
+
+With the reference on tap 47 th_hd3 is met at every corner and th_residue at ss_cold, and the
+input devices' saturation margin at full scale rises from -175, -231 and -171 mV to -123, -177
+and -99 mV at tt, ss_hot and ff_cold; the overdrive recovery does not move (4.05 mV at ss_hot,
+3.58 mV at ss_cold); the loop keeps a phase margin of 70.6 to 84.1 degrees at ss_hot and 62.2 to
+70.2 degrees at ff_cold, though its gain at ss_hot in fast mode falls from 38.7 to 29.1 dB. Edge
+DNL at ss_hot, 0.1 LSB at most, is what a higher reference breaks already at tap 39: at AVDD
+1.08 V the bleeds then have 0.25 V or less across them and sit deeper in triode, and the array's
+gain at ss_hot falls from 2.78 at tap 31 to 2.44, 2.13 and 1.76 at taps 39, 43 and 47, away
+from the termination trimmed at tt (at tt, tap 47 gives a gain of 3.16 and an edge DNL of
+0.051 LSB, against 3.23 and 0.026 LSB at tap 31). The reference stays on tap 31, where every DC row holds, and the T/H rows
+stay listed. The common mode the held signal wants and the headroom the bleeds need at the low
+supply are in conflict at ss_hot only; at tt and ff_cold the supply leaves room for both. A
+reference that rises with AVDD above the ss_hot level, or bleeds whose saturation voltage fits in
+0.19 V, would give both, and is the next step.
+
+The cm_loop bench wired tap 29 of its ladder and array to tap 31, a slip in the instance lines
+that shorted two taps of the bench's ladder. It is fixed, and a test now checks that every bench
+lists the taps once and in order. At tt the loop's figures moved by less than 0.1 dB and 0.1
+degree (40.09 dB, 14.1 MHz and 71.0 degrees in fast mode; ``signoff sim signoff/outifa.toml
+cm_loop --corner tt`` on commit 4de61fe with the fix, 2026-12-22).

@@ -82,3 +82,16 @@ def test_loop_references_tap_31_everywhere():
         assert "outifa_cm_loop" in bench.read_text() and " tap31 ibn ibp vbleed mode outifa_cm_loop" in bench.read_text()
     assert "XCM avdd avss tap31 ibn ibp vbleed mode outifa_cm_loop" in generator().front()
     assert "vcmref cmref 0 {0.6+31*6.25m}" in (ROOT / "bench" / "slice_clock.inc").read_text()
+
+
+def test_benches_wire_every_ladder_tap_once_in_order():
+    """Each ladder and array instance of a bench lists tap1 to tap63 in order, so that no two taps are shorted."""
+    taps = [f"tap{k}" for k in range(1, 64, 2)]
+    found = 0
+    for bench in sorted((ROOT / "bench").glob("*.sp")) + sorted((ROOT / "bench").glob("*.inc")):
+        for line in bench.read_text().splitlines():
+            fields = line.split("$")[0].split()
+            if fields and fields[-1] in ("outifa_ladder", "outifa_preamp_array"):
+                found += 1
+                assert [field for field in fields if field.startswith("tap")] == taps, f"{bench.name}: {fields[0]}"
+    assert found >= 8
