@@ -94,7 +94,7 @@ Figures
 -------
 
 The figures of the whole converter, static linearity, the blocks and the model come from one
-run: ``.ci/run`` on a clean clone of commit 79c41ad (2026-12-22). Its ``signoff run
+run: ``.ci/run`` on a clean clone of commit a0d3b50 (2026-12-22). Its ``signoff run
 signoff/outifa.toml`` ended in SIGNOFF OPEN, every failing item being on the pending list, with
 all three planted faults caught, and ``signoff run signoff/outifa_preamp_array.toml`` in SIGNOFF
 PASS. The preamp array is simulated from its capacitance-only extracted netlist in the
@@ -123,27 +123,27 @@ section names.
      - 0, 63, 0
      - 0, 63, 0
    * - Analog-supply power (avdd and cvdd), fast mode (mW)
-     - 13.60
-     - 11.79
-     - 9.11
-     - 16.96
+     - 13.59
+     - 12.07
+     - 9.18
+     - 16.67
    * - of which clock generator, cvdd (mW)
      - 1.09
+     - 0.86
      - 0.85
-     - 0.85
-     - 1.39
+     - 1.37
    * - Analog-supply power (avdd and cvdd), low-power mode (mW)
-     - 3.75
-     - 3.25
-     - 2.49
-     - 4.69
+     - 3.76
+     - 3.35
+     - 2.52
+     - 4.63
    * - of which clock generator, cvdd (mW)
      - 0.29
      - 0.23
      - 0.23
-     - 0.37
+     - 0.36
 
-The power limits (14 mW and 4 mW) apply at tt only, where the margins are 0.40 mW and 0.25 mW.
+The power limits (14 mW and 4 mW) apply at tt only, where the margins are 0.41 mW and 0.24 mW.
 The clock generator's share is read from its own supply pin, cvdd.
 The power moves with the constant-gm bias, whose current rises with temperature and falls at
 the slow corner.
@@ -155,29 +155,30 @@ the slow corner.
      - Result
      - Limit
    * - Largest DNL, fast mode, 10 samples at each corner
-     - 0.172 LSB (tt), 0.269 LSB (ss_hot), 0.173 LSB (ss_cold), 0.167 LSB (ff_cold)
+     - 0.142 LSB (tt), 0.201 LSB (ss_hot), 0.133 LSB (ss_cold), 0.142 LSB (ff_cold)
      - 0.5 LSB (stretch 0.3 LSB, met)
    * - Largest DNL, low-power mode, tt, 10 samples
-     - 0.160 LSB
+     - 0.156 LSB
      - 0.5 LSB
    * - Largest DNL of the resistance-extracted array alone with its ladder (``array_dc``), 10
        samples
-     - 0.173 LSB (tt), 0.305 LSB (ss_hot), 0.188 LSB (ss_cold), 0.175 LSB (ff_cold)
+     - 0.215 LSB (tt), 0.232 LSB (ss_hot), 0.198 LSB (ss_cold), 0.218 LSB (ff_cold)
      - 0.5 LSB
    * - Array supply drop (avdd drop plus avss rise) and tail-current spread, no mismatch
-     - 2.36 mV and 0.36% (tt), 2.43 mV and 0.30% (ss_hot), 1.72 mV and 0.31% (ss_cold),
-       2.58 mV and 0.42% (ff_cold)
+     - 2.42 mV and 0.36% (tt), 2.25 mV and 0.31% (ss_hot), 1.69 mV and 0.32% (ss_cold),
+       2.89 mV and 0.42% (ff_cold)
      - 3 mV and 1% (the project's own)
-   * - Edge DNL without mismatch, tt, fast and low-power mode
-     - 0.023 LSB and 0.042 LSB
+   * - Edge DNL without mismatch, fast and low-power mode, each corner
+     - at most 0.087 LSB and 0.063 LSB, both at ss_hot
      - 0.1 LSB (the project's own)
    * - Slice offset sigma, 30 samples, each corner and mode
-     - 2.91 to 3.48 mV, worst at ff_cold, fast mode; 3.46 mV from 200 samples there
-       (``make offset-long``, commit 75e7079, with the former slice clock chain)
+     - 3.00 to 3.72 mV, worst at ss_hot, fast mode; before the 0.5 um bleeds of the loop the worst
+       was ff_cold, with 3.46 mV from 200 samples there (``make offset-long``, commit 75e7079, with
+       the former slice clock chain)
      - 4.0 mV (design target 3.3 mV)
-   * - Array gain at the latch inputs and output common mode, fast mode, sample 1
-     - 3.25 and 0.84 V (tt), 2.65 and 0.66 V (ss_hot), 3.20 and 0.77 V (ss_cold), 3.44 and
-       0.98 V (ff_cold), before the common-mode loop
+   * - Array gain at the latch inputs and output common mode, fast mode, no mismatch
+     - 3.23 and 0.787 V (tt), 2.78 and 0.776 V (ss_hot), 3.16 and 0.784 V (ss_cold), 3.37 and
+       0.794 V (ff_cold), with the common-mode loop
      - none (plan: gain 3 after averaging, common mode 0.75 to 0.95 V)
 
 .. list-table:: Output common-mode loop, drawn array without mismatch (``signoff sim signoff/outifa.toml`` of ``dc_fast``, ``dc_lp`` and ``cm_loop`` on commit 8e05c75, 2026-12-22)
@@ -214,45 +215,47 @@ bleed gates of the replica and of the array. Its amplifier takes the bias block'
 as its tail, so the mode scales it with the rest of the bias. The tails, and so the power, are not
 set by the loop; the replica and the amplifier's output branches add about 80 uA in fast mode.
 
-.. list-table:: Blocks, fast mode, extracted array (the CI run of commit 79c41ad, but the latch decision time, from ``signoff sim`` on 2026-12-21)
+.. list-table:: Blocks, fast mode, extracted array (the CI run of commit a0d3b50, but the latch decision time, from ``signoff sim`` on 2026-12-21)
    :header-rows: 1
 
    * - Figure
      - Result
      - Budget
    * - T/H held difference off a straight line at the strobe, -0.4 to +0.4 V
-     - 3.45 mV (tt), 4.49 mV (ss_hot), 2.27 mV (ss_cold), 0.33 mV (ff_cold)
+     - 5.05 mV (tt), 4.19 mV (ss_hot), 2.35 mV (ss_cold), 5.85 mV (ff_cold)
      - 1 mV, missed
    * - T/H HD3 at 119 MHz, -1 dBFS, read at the strobe
-     - -45.3 dBc (tt), -38.4 dBc (ss_hot), -48.2 dBc (ss_cold), -63.0 dBc (ff_cold)
-     - -45 dBc, missed at ss_hot
+     - -41.0 dBc (tt), -40.2 dBc (ss_hot), -49.6 dBc (ss_cold), -39.8 dBc (ff_cold)
+     - -45 dBc, missed but at ss_cold
    * - T/H track bandwidth, 50 ohm source and array load
-     - 454 MHz (ss_hot), 457 MHz (ss_cold); 578 MHz (tt) and 659 MHz (ff_cold) from ``signoff sim``
-       on commit b3986cd
+     - 440 MHz (ss_hot), 456 MHz (ss_cold); 567 MHz (tt) and 637 MHz (ff_cold), read in the same
+       runs' logs
      - 700 MHz at the slow corners, missed
    * - Phase crossing of phi and phib
-     - 3.9 to 7.2 ps
+     - 3.9 to 7.8 ps
      - 10 ps
    * - Tracking after the strobe, and hold
-     - 182 to 344 ps, at least 1.85 ns
+     - 181 to 344 ps, at least 1.85 ns
      - at least 150 ps, at least 1.7 ns
-   * - Largest voltage across two terminals of any T/H device, from the netlist
-     - 1.29 V (tt), 1.23 V (ss_hot), 1.25 V (ss_cold), 1.40 V (ff_cold)
-     - 1.32 V, missed at ff_cold
+   * - Largest voltage across any terminal pair, bulk included, of any device of the front end
+       and the clock generator (``device_stress``)
+     - 2.06 V (tt), 1.96 V (ss_hot), 1.96 V (ss_cold), 2.20 V (ff_cold), at the bootstrap
+       switches' drain-bulk junctions
+     - 1.32 V, missed
    * - Strobe skew over the latch clock inputs (``clkgen``, schematic)
      - 3.8 to 5.5 ps, both modes
      - 20 ps
    * - Slice offset sigma, 30 samples, each corner and mode (``slice_offset``)
-     - 2.91 to 3.48 mV
+     - 3.00 to 3.72 mV
      - 4.0 mV (design target 3.3 mV)
    * - Slice hysteresis, without mismatch, each corner and mode
-     - -0.14 to -0.02 mV
+     - -0.14 to -0.05 mV
      - 0.3 mV
    * - Latch decision from 1 mV, strobe to q
      - 438 ps (tt), 787 ps (ss_cold)
      - 0.5 ns, missed at the slow corners
    * - Preamp zero-crossing shift after a full-scale overdrive
-     - 0.56 mV (tt), 9.55 mV (ss_hot), 3.43 mV (ss_cold), 0.20 mV (ff_cold)
+     - 0.44 mV (tt), 4.10 mV (ss_hot), 3.47 mV (ss_cold), 0.11 mV (ff_cold)
      - 1.25 mV, missed at the slow corners with the drawn array
    * - Bias core current 2 us after AVDD reaches 1.08 V, 0 and 85 C, 100 ns to 1 ms ramps
      - 15.6 uA (slow, 0 C) to 32.6 uA (fast, 85 C), settled within 0.01%
@@ -287,12 +290,12 @@ gain. Each latch's switching
 point moves by the measured hysteresis against its previous decision, and comparator noise is
 added at each decision. The code is the count of thresholds below the held sample.
 
-.. begin model parameters, written by hand from commit 9705e86 until
-   ``python -m measurements.results_table RUN doc/datasheet.rst --parameters NAME`` rewrites it
+.. begin model parameters, generated by
+   ``python -m measurements.results_table RUN doc/datasheet.rst --parameters NAME``
 
 Every parameter is simulated at the corner by the command bench ``model_slow`` on the sign-off
-netlists, with the extracted array (figures from ``signoff sim signoff/outifa.toml model_slow`` at
-each corner on commit 9705e86, 2026-12-22):
+netlists, with the extracted array. The figures are those of its parameter files in the clean-clone
+CI run of commit a0d3b50 (2026-12-22) (``model_slow/CORNER/parameters.json``):
 
 .. list-table::
    :header-rows: 1
@@ -303,41 +306,49 @@ each corner on commit 9705e86, 2026-12-22):
      - ss_cold
    * - sigma_pre, preamp crossing sigma
      - 24 slices side by side, kit mismatch models, seed 7001, DC sweep
-     - 2.48 mV
-     - 2.50 mV
+     - 2.96 mV
+     - 2.94 mV
    * - sigma_latch, at the latch input
-     - the same slices, switching point bisected in 10 clocked decisions, preamp part removed
-     - 5.54 mV
-     - 6.17 mV
-   * - h(n) and array gain
+     - the same slices, switching point bisected in 12 clocked decisions, preamp part removed
+     - 5.85 mV
+     - 5.43 mV
+   * - threshold sigma of a latch
+     - sigma_pre through h(n), and sigma_latch over the array gain
+     - 2.53 mV
+     - 2.22 mV
+   * - h(0) and array gain
      - array DC deck, extracted, 4 mV on one tap input of preamp 31
-     - h(0) 0.45, gain 2.88
-     - gain 3.16
-   * - nominal thresholds (span error)
+     - h(0) 0.41, gain 2.83
+     - h(0) 0.39, gain 3.17
+   * - nominal thresholds, span error and INL
      - the same deck without the offset
-     - -1.28%, INL 0.31 LSB
-     - -1.89%, INL 0.09 LSB
+     - -1.78%, INL 0.13 LSB
+     - -2.01%, INL 0.07 LSB
    * - hysteresis, slice gain
      - the slice bench without mismatch
-     - -0.08 mV, 3.08
-     - -0.08 mV
+     - -0.11 mV, 2.90
+     - -0.14 mV, 3.28
    * - T/H pole
      - the T/H bench on the chip's own clock stack, 20 mV step
+     - 440 MHz
      - 456 MHz
-     - 463 MHz
    * - front-end gain, HD2, HD3 at the latch inputs
      - the same bench with a 32-sample tone in bin 15 (117.2 MHz, -1 dBFS), each strobe's latch
        inputs referred to the input through the array's DC thresholds and slopes
-     - 0.922, -53.3 dBc, -49.7 dBc (a3 +0.12 per square volt)
-     - 0.970, -57.7 dBc, -47.8 dBc (a3 +0.14 per square volt)
-   * - hold capacitance for kT/C
-     - from the T/H pole and on-resistance
-     - 4.13 pF
-     - 4.14 pF
+     - 0.959, -57.0 dBc, -54.3 dBc (a3 +0.07 per square volt)
+     - 0.966, -68.0 dBc, -46.6 dBc (a3 +0.16 per square volt)
+   * - hold capacitance
+     - from the T/H pole and on-resistance behind 50 ohm
+     - 4.29 pF
+     - 4.18 pF
+   * - kT/C noise, both hold nodes
+     - sqrt(2kT/C) at the corner's temperature
+     - 48.0 uV
+     - 42.5 uV
    * - comparator noise (estimate)
      - ``.noise`` of one slice preamp, 1 kHz to 20 GHz, input-referred
-     - 213 uV
-     - 175 uV
+     - 236 uV
+     - 183 uV
 
 .. end model parameters
 
@@ -351,9 +362,9 @@ itself compresses more than the decisions do (design notes, held value against t
 
 Model SNDR is the median over 64 fixed-seed draws of mismatch, noise, jitter and sine phase,
 each a 128-sample record at 61/128 of the clock, -1 dBFS, fast mode. The threshold sigma that
-the parameters give is 2.37 mV (ss_hot) and 2.41 mV (ss_cold).
+the parameters give is 2.53 mV (ss_hot) and 2.22 mV (ss_cold).
 
-.. list-table:: Model SNDR, fast mode, -1 dBFS at 61/128 of the clock (``model_slow`` in the CI run of commit 79c41ad)
+.. list-table:: Model SNDR, fast mode, -1 dBFS at 61/128 of the clock (``model_slow`` in the CI run of commit a0d3b50)
    :header-rows: 1
 
    * - Figure
@@ -361,20 +372,20 @@ the parameters give is 2.37 mV (ss_hot) and 2.41 mV (ss_cold).
      - ss_cold
      - Limit
    * - SNDR, median of 64 draws
-     - 35.0 dB
-     - 35.7 dB
+     - 35.1 dB
+     - 35.9 dB
      - 33.5 dB (stretch 35.5 dB)
    * - SNDR, 10th percentile of the draws
      - 34.4 dB
-     - 34.7 dB
+     - 35.2 dB
      - none
    * - Front end at the latch inputs: gain, HD2, HD3
-     - 0.921, -55.4 dBc, -50.5 dBc
-     - 0.966, -60.6 dBc, -45.9 dBc
+     - 0.959, -57.0 dBc, -54.3 dBc
+     - 0.966, -68.0 dBc, -46.6 dBc
      - none
 
 Model SNDR is met at both slow corners, and the stretch figure at ss_cold only. The planted
-latch fault (input pair 1 um wide) takes it below 33.5 dB and is caught in the same run. While the model
+latch fault (input pair 1 um wide) takes it to 33.20 dB at ss_hot (34.09 dB at ss_cold) and is caught in the same run. While the model
 read the T/H's HD3 at the hold node (-38.4 dBc at ss_hot), it gave 33.3 dB at ss_hot (CI run of
 commit 52d1dbe). The hold node compresses during the hold, as the overdriven preamps' input
 devices enter triode, but the decisions see far less of it, because the preamps' memory of the
@@ -383,8 +394,9 @@ nearly opposite sample before offsets it (design notes, held value against the d
 The comparison with the transistors (``sndr_compare``) runs the whole converter, with the
 extracted array, on a 128-sample coherent sine at 61/128 of the clock, -1 dBFS, fast mode, tt,
 and the model on the same hold instants with parameters measured at tt and no mismatch, noise,
-jitter or random phase. The transistors give 36.80 dB and the model 36.96 dB, 0.16 dB apart
-against the 1.5 dB allowed (CI run of commit 79c41ad). The transient runs in four parts of 32
+jitter or random phase. The transistors give 37.04 dB and the model 36.02 dB, 1.02 dB apart
+against the 1.5 dB allowed (CI run of commit a0d3b50), against 36.80 and 36.96 dB, 0.16 dB apart,
+in the CI run of commit 79c41ad before the common-mode loop. The transient runs in four parts of 32
 samples side by side, each after its own seven-cycle start-up with the tone advanced to where the
 whole record stands; the parts give the same 128 codes as one 137-cycle run (design notes).
 With the model's T/H input read at the hold node, the CI run of commit 52d1dbe gave 0.85 dB. At

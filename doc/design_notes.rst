@@ -1532,3 +1532,42 @@ that shorted two taps of the bench's ladder. It is fixed, and a test now checks 
 lists the taps once and in order. At tt the loop's figures moved by less than 0.1 dB and 0.1
 degree (40.09 dB, 14.1 MHz and 71.0 degrees in fast mode; ``signoff sim signoff/outifa.toml
 cm_loop --corner tt`` on commit 4de61fe with the fix, 2026-12-22).
+
+CPU of the sign-off with the common-mode loop
+---------------------------------------------
+
+The loop adds its own bench and a few devices to every run that holds the array. ``cm_loop`` runs
+both modes at each corner, eight runs of about 22 s of user CPU each (``signoff sim
+signoff/outifa.toml cm_loop`` at ss_hot and at ff_cold on a copy of commit 4de61fe, 43 s for the
+two modes of a corner), so about 3 core-minutes. ``dc_lp`` runs the three corners other than tt
+without mismatch for its edge and common-mode rows, about 25 s each. The loop's 14 transistors and
+the replica's four resistors are under 1% of the 2,300 PSP devices of a full-chip run, and the
+stress measurement reads the T/H bench's record in 0.7 s. No saving was found to pay for these:
+KLU in the slice benches did not shorten them, and the array's DC deck cannot skip its operating
+point in the mismatch runs without a deck of its own.
+
+The clean-clone CI run of commit 8ba8ab9 took 53 minutes of wall time (3,174 s) and about 351
+core-minutes on one 8-core machine, and that of commit 4de61fe 44 minutes (2,617 s) and 294
+core-minutes on another (17,667 s of user and system time of .ci/run's process tree, from
+``/usr/bin/time``), against 107 minutes and 733 core-minutes for commit 79c41ad on the machine of
+that run. Machines differ about twofold (the landing of commit 8ba8ab9 reported 3,388 s of wall
+time on its own), so these figures cannot be set against 733 core-minutes as a saving; the
+additions above come to about 5 core-minutes and under 1% of the full-chip runs. The clean-clone
+CI run of commit a0d3b50, the same sign-off with the cm_loop bench's taps fixed, took 46 minutes
+(2,780 s) and 315 core-minutes (18,927 s) on the machine of the run of commit 4de61fe.
+
+Figures that moved with the loop
+--------------------------------
+
+Against the CI run of commit 79c41ad, before the loop, the CI run of commit a0d3b50 shows three
+moves that no row fails on but that cost margin:
+
+* The slice offset sigma is worst at ss_hot in fast mode, 3.72 mV against the 4.0 mV limit and
+  the 3.3 mV design target, where ff_cold was worst at 3.48 mV before. The loop's 0.5 um bleeds
+  have a threshold sigma of 0.78 mV against 0.55 mV for the 1 um ones (output common mode at the
+  slow corners, above).
+* The model and the transistors at tt are 1.02 dB apart (36.02 dB against 37.04 dB) against
+  0.16 dB, within the 1.5 dB allowed. The cause is not yet known: the front end's polynomial at
+  tt is nearly linear (a3 -0.03 per square volt) and the run has no mismatch or noise.
+* The fast-mode power at ss_hot rose from 11.79 to 12.07 mW and fell at ff_cold from 16.96 to
+  16.67 mW; at tt it stays at 13.59 mW against 13.60 mW.

@@ -25,10 +25,10 @@ mode --> outifa_bias (x1 or x1/4) --> preamp tails, outifa_cm_loop (replica on t
 ## Results
 
 The table below is the sign-off table of one run: `.ci/run` on a clean clone of commit
-79c41ad (2026-12-22), which ran `signoff run` on signoff/outifa.toml and
+a0d3b50 (2026-12-22), which ran `signoff run` on signoff/outifa.toml and
 signoff/outifa_preamp_array.toml. It ended in SIGNOFF OPEN for signoff/outifa.toml, every item
-that failed being listed in `signoff/pending` (five rows of the project's own), with all three
-planted faults caught, and in SIGNOFF PASS for the array, after 107 minutes and about 733
+that failed being listed in `signoff/pending` (six rows of the project's own), with all three
+planted faults caught, and in SIGNOFF PASS for the array, after 46 minutes and about 315
 core-minutes on 8 cores. The table is written by `python -m measurements.results_table` from that run's
 sign-off tables. The Netlist column names what each row was taken on: the blocks' schematics with
 estimated wire loads, and the drawn preamp array from its extraction with capacitance only (C)
@@ -45,33 +45,39 @@ Corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, 0 C) and f
 | First code, low-power 40-sample ramp (transistors) | at most 0 | 0 | code | tt | schematic, extracted array (C) | met |
 | Last code, low-power 40-sample ramp (transistors) | at least 63 | 63 | code | tt | schematic, extracted array (C) | met |
 | Decreasing steps, low-power 40-sample ramp (transistors) | at most 0 | 0 | steps | tt | schematic, extracted array (C) | met |
-| Largest \|DNL\|, fast mode, 10 mismatch samples, every corner (extracted array once drawn) | at most 0.5 | 0.26948 | LSB | ss_hot sample 8 | schematic, extracted array (C) | met |
-| Largest \|DNL\|, low-power mode, 10 mismatch samples, typical | at most 0.5 | 0.15972 | LSB | tt sample 9 | schematic, extracted array (C) | met |
-| Largest \|DNL\| within 0.3 LSB, fast mode (stretch) | at most 0.3 | 0.26948 | LSB | ss_hot sample 8 | schematic, extracted array (C) | met (stretch) |
-| Input-referred offset sigma of one slice before averaging, both modes (transistors) | at most 4 | 3.4843 | mV | ff_cold mode=1, sigma of 30 samples | schematic | met |
-| Model SNDR, fast mode, input at 61/128 of the clock, -1 dBFS, slow corners | at least 33.5 | 34.985 | dB | ss_hot | schematic, extracted array (C) | met |
-| Model SNDR of at least 35.5 dB (stretch) | at least 35.5 | 34.985 | dB | ss_hot | schematic, extracted array (C) | missed (stretch) |
-| \|model - transistor\| SNDR, 128-sample coherent record, typical, fast mode | at most 1.5 | 0.1648 | dB | tt | schematic, extracted array (C) | met |
-| Analog-supply power, fast mode, typical (transistors) | at most 14 | 13.605 | mW | tt | schematic, extracted array (C) | met |
-| Analog-supply power, low-power mode, typical (transistors) | at most 4 | 3.7534 | mW | tt | schematic, extracted array (C) | met |
+| Largest \|DNL\|, fast mode, 10 mismatch samples, every corner (extracted array once drawn) | at most 0.5 | 0.20136 | LSB | ss_hot sample 4 | schematic, extracted array (C) | met |
+| Largest \|DNL\|, low-power mode, 10 mismatch samples, typical | at most 0.5 | 0.15583 | LSB | tt sample 10 | schematic, extracted array (C) | met |
+| Largest \|DNL\| within 0.3 LSB, fast mode (stretch) | at most 0.3 | 0.20136 | LSB | ss_hot sample 4 | schematic, extracted array (C) | met (stretch) |
+| Input-referred offset sigma of one slice before averaging, both modes (transistors) | at most 4 | 3.7171 | mV | ss_hot mode=1, sigma of 30 samples | schematic | met |
+| Model SNDR, fast mode, input at 61/128 of the clock, -1 dBFS, slow corners | at least 33.5 | 35.12 | dB | ss_hot | schematic, extracted array (C) | met |
+| Model SNDR of at least 35.5 dB (stretch) | at least 35.5 | 35.12 | dB | ss_hot | schematic, extracted array (C) | missed (stretch) |
+| \|model - transistor\| SNDR, 128-sample coherent record, typical, fast mode | at most 1.5 | 1.0176 | dB | tt | schematic, extracted array (C) | met |
+| Analog-supply power, fast mode, typical (transistors) | at most 14 | 13.592 | mW | tt | schematic, extracted array (C) | met |
+| Analog-supply power, low-power mode, typical (transistors) | at most 4 | 3.7639 | mW | tt | schematic, extracted array (C) | met |
 | Bias core current after a supply ramp from 0 V, at 0 and 85 C, every corner | at least 10 | 15.623 | uA | ss_hot temp=0 | schematic | met |
 | Encoder self-checking bench against the model | at most 0 | 0 | mismatches | tt | RTL in Icarus | met |
 | Unknown output bits after reset in Icarus | at most 0 | 0 | bits | tt | RTL in Icarus | met |
 | Worst setup slack at 250 MHz, slow and fast corners, 5% derate | at least 0 | 0.6622 | ns | tt | routed encoder, stock flow | met |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.1826 | ns | tt | routed encoder, stock flow | met |
 | Violations left after detailed routing | at most 0 | 0 | violations | tt | routed encoder, stock flow | met |
-| Largest \|DNL\| of the two steps at each end, fast mode, no mismatch (schematic) | at most 0.1 | 0.022623 | LSB | tt | schematic, extracted array (C) | met |
-| Largest \|DNL\| of the two steps at each end, low-power mode, no mismatch (schematic) | at most 0.1 | 0.041959 | LSB | tt | schematic, extracted array (C) | met |
+| Largest \|DNL\| of the two steps at each end, fast mode, no mismatch | at most 0.1 | 0.087223 | LSB | ss_hot | schematic, extracted array (C) | met |
+| Largest \|DNL\| of the two steps at each end, low-power mode, no mismatch | at most 0.1 | 0.062893 | LSB | ss_hot | schematic, extracted array (C) | met |
+| Preamp output common mode at a preamp's own threshold, fast mode, no mismatch | at least 0.75 | 0.77604 | V | ss_hot | schematic, extracted array (C) | met |
+| Preamp output common mode at a preamp's own threshold, low-power mode, no mismatch | at least 0.75 | 0.78037 | V | ss_hot | schematic, extracted array (C) | met |
+| On-resistance of an averaging switch at the output common mode, as a share of the fast-mode averaging resistance | at most 15 | 8.7449 | % | ss_cold | schematic, extracted array (C) | met |
+| Drain-source voltage over the saturation voltage of the most overdriven input devices, at full-scale input, fast mode | at least 0 | -231.14 | mV | ss_hot | schematic, extracted array (C) | missed |
+| Phase margin of the output common-mode loop, from its closed-loop response to the references, both modes | at least 60 | 63.072 | degrees | ff_cold mode=0 | schematic, extracted array (C) | met |
+| Output common mode 2 us after AVDD reaches 1.08 V from 0 V, against its operating point, both modes | at least -5, at most 5 | 3.7997e-05 | mV | ss_hot mode=1 | schematic, extracted array (C) | met |
 | Core current 2 us after AVDD reaches 1.08 V, against its final value | at least -2, at most 2 | -0.00076627 | % | ss_hot temp=85 | schematic | met |
-| Input-referred shift of a preamp zero crossing after a full-scale overdrive in the sample before, fast mode | at least -1.25, at most 1.25 | 9.5457 | mV | ss_hot | schematic, extracted array (C) | missed |
-| Half the distance between the slice switching points reached from below and from above, input-referred, both modes (transistors) | at least -0.3, at most 0.3 | -0.14062 | mV | ss_hot mode=1 | schematic | met |
-| Track-and-hold HD3 at 119 MHz, -1 dBFS, read at the strobe on the chip's own clock generator and loads (schematic) | at most -45 | -38.407 | dBc | ss_hot | schematic, extracted array (C) | missed |
-| Held difference at the strobe, -0.4 to +0.4 V, less its straight line, on the chip's own clock generator and loads (schematic) | at most 1 | 4.4916 | mV | ss_hot | schematic, extracted array (C) | missed |
-| Time between the phi and phib crossings at the hold and track edges, in the track-and-hold bench (schematic) | at most 10 | 7.2 | ps | ff_cold | schematic, extracted array (C) | met |
-| Strobe to the start of tracking, so the hold ends after the latches regenerate (schematic) | at least 150 | 182.35 | ps | ff_cold | schematic, extracted array (C) | met |
-| Hold edge to the strobe, fast mode (schematic) | at least 1.7 | 1.8467 | ns | ss_cold | schematic, extracted array (C) | met |
-| Largest gate-source, gate-drain or drain-source voltage of any device of the track-and-hold, and across each of its capacitors (schematic) | at most 1.32 | 1.4002 | V | ff_cold | schematic, extracted array (C) | missed |
-| Track bandwidth with the 50 ohm source and the array load (schematic) | at least 700 | 453.75 | MHz | ss_hot | schematic, extracted array (C) | missed |
+| Input-referred shift of a preamp zero crossing after a full-scale overdrive in the sample before, fast mode | at least -1.25, at most 1.25 | 4.1042 | mV | ss_hot | schematic, extracted array (C) | missed |
+| Half the distance between the slice switching points reached from below and from above, input-referred, both modes (transistors) | at least -0.3, at most 0.3 | -0.14062 | mV | tt mode=1 | schematic | met |
+| Track-and-hold HD3 at 119 MHz, -1 dBFS, read at the strobe on the chip's own clock generator and loads (schematic) | at most -45 | -39.842 | dBc | ff_cold | schematic, extracted array (C) | missed |
+| Held difference at the strobe, -0.4 to +0.4 V, less its straight line, on the chip's own clock generator and loads (schematic) | at most 1 | 5.8494 | mV | ff_cold | schematic, extracted array (C) | missed |
+| Time between the phi and phib crossings at the hold and track edges, in the track-and-hold bench (schematic) | at most 10 | 7.81 | ps | ff_cold | schematic, extracted array (C) | met |
+| Strobe to the start of tracking, so the hold ends after the latches regenerate (schematic) | at least 150 | 181.25 | ps | ff_cold | schematic, extracted array (C) | met |
+| Hold edge to the strobe, fast mode (schematic) | at least 1.7 | 1.8491 | ns | ss_cold | schematic, extracted array (C) | met |
+| Largest voltage across any terminal pair of any MOS device of the front end and the clock generator (gate-bulk only without a channel) and across each of their capacitors, th bench (extracted array) | at most 1.32 | 2.2017 | V | ff_cold | schematic, extracted array (C) | missed |
+| Track bandwidth with the 50 ohm source and the array load (schematic) | at least 700 | 440.29 | MHz | ss_hot | schematic, extracted array (C) | missed |
 | Time between the phi and phib crossings, fast mode (schematic) | at most 10 | 6.406 | ps | ff_cold | schematic | met |
 | Time between the phi and phib crossings, low-power mode (schematic) | at most 10 | 6.21 | ps | ff_cold | schematic | met |
 | Strobe skew over the 67 latch clock inputs along the estimated strobe line, fast mode (schematic) | at most 20 | 5.529 | ps | ff_cold | schematic | met |
@@ -80,30 +86,32 @@ Corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, 0 C) and f
 | Core current 2 us after AVDD reaches its level against its final value, supply ramps of 100 ns and 1 ms | at least -2, at most 2 | -0.00076627 | % | ss_hot temp=85 tramp=100n | schematic | met |
 | Bias and array supply current 2 us after the mode pin falls, against its settled value | at least -2, at most 2 | 0 | % | tt | schematic, extracted array (C) | met |
 | Bias and array supply current 2 us after the mode pin rises, against its settled value | at least -2, at most 2 | 0 | % | tt | schematic, extracted array (C) | met |
-| Largest \|DNL\| from the latch-input zero crossings of a DC sweep of the extracted preamp array with its ladder, fast mode, 10 mismatch samples | at most 0.5 | 0.17345 | LSB | tt sample 2 | schematic, extracted array (RC) | met |
-| Largest \|DNL\| from the latch-input zero crossings of a DC sweep of the extracted array, fast mode, 10 mismatch samples at the slow and fast corners | at most 0.5 | 0.30473 | LSB | ss_hot sample 7 | schematic, extracted array (RC) | met |
-| Worst drop of avdd plus worst rise of avss over every piece of the array's supply wiring, against the pins, fast mode, no mismatch | at most 3 | 2.5793 | mV | ff_cold | schematic, extracted array (RC) | met |
-| Spread of the preamps' tail currents per unit width, largest less smallest over the mean, with the ladder and both inputs at 0.8 V, fast mode, no mismatch | at most 1 | 0.42103 | % | ff_cold | schematic, extracted array (RC) | met |
+| Largest \|DNL\| from the latch-input zero crossings of a DC sweep of the extracted preamp array with its ladder, fast mode, 10 mismatch samples | at most 0.5 | 0.21514 | LSB | tt sample 4 | schematic, extracted array (RC) | met |
+| Largest \|DNL\| from the latch-input zero crossings of a DC sweep of the extracted array, fast mode, 10 mismatch samples at the slow and fast corners | at most 0.5 | 0.23157 | LSB | ss_hot sample 4 | schematic, extracted array (RC) | met |
+| Worst drop of avdd plus worst rise of avss over every piece of the array's supply wiring, against the pins, fast mode, no mismatch | at most 3 | 2.8894 | mV | ff_cold | schematic, extracted array (RC) | met |
+| Spread of the preamps' tail currents per unit width, largest less smallest over the mean, with the ladder and both inputs at 0.8 V, fast mode, no mismatch | at most 1 | 0.41912 | % | ff_cold | schematic, extracted array (RC) | met |
 
-At tt the analog supply takes 13.60 mW in fast mode and 3.75 mW in low-power mode, 0.40 mW and
-0.25 mW under the limits, of which the clock generator's own supply pin (cvdd) takes 1.09 mW and
+At tt the analog supply takes 13.59 mW in fast mode and 3.76 mW in low-power mode, 0.41 mW and
+0.24 mW under the limits, of which the clock generator's own supply pin (cvdd) takes 1.09 mW and
 0.29 mW (the ramp benches of the same CI run). The drawn array measures 139,230 um2, about
 1,072 um x 130 um. Its supplies run on TopMetal2 and TopMetal1 straps over the whole array, and
-on its resistance-extracted netlist the worst supply drop is 2.58 mV and the tail currents spread
+on its resistance-extracted netlist the worst supply drop is 2.89 mV and the tail currents spread
 by 0.42% (ff_cold, same run).
 
 ![Fast-mode ramp at tt](doc/ramp_fast_tt.png) ![DNL at tt](doc/dnl_fast_tt.png)
 ![Preamp array layout](doc/outifa_preamp_array.png)
 
 Every row that is not met stands in `signoff/pending` with its best figure: the track-and-hold's
-residue at the strobe, HD3 at ss_hot read at the hold node and bandwidth at the slow corners, the
+residue at the strobe and HD3 read at the hold node, worst at ff_cold and tt since the loop lowered
+the output common mode there, and its bandwidth at the slow corners, the
 overdrive recovery at the slow corners with the drawn array, the device stress over the front end
 and the clock generator, whose bootstrap junctions see up to 2.2 V, the saturation margin of the
 overdriven input devices at full scale, and two cases found at the crossings.
 
 The model takes the front end where the decisions are made, at the latch inputs referred back
-through the array's DC thresholds, and gives 34.98 dB at ss_hot and 35.68 dB at ss_cold against
-33.5 dB, and 36.96 dB against the transistors' 36.80 dB at tt (same run). At ss_hot `make
+through the array's DC thresholds, and gives 35.12 dB at ss_hot and 35.91 dB at ss_cold against
+33.5 dB, and 36.02 dB against the transistors' 37.04 dB at tt (same run), 1.02 dB apart against
+0.16 dB in the CI run of commit 79c41ad, before the common-mode loop. At ss_hot `make
 sine-slow` compares it with the transistors on the same hold instants: 36.79 dB against 36.30 dB,
 0.49 dB apart, on the circuits and model of commit 79c41ad (2026-12-22, 3,007 s of CPU, 670 s of
 wall time on the idle machine).
