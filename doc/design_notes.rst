@@ -1554,7 +1554,10 @@ that run. Machines differ about twofold (the landing of commit 8ba8ab9 reported 
 time on its own), so these figures cannot be set against 733 core-minutes as a saving; the
 additions above come to about 5 core-minutes and under 1% of the full-chip runs. The clean-clone
 CI run of commit a0d3b50, the same sign-off with the cm_loop bench's taps fixed, took 46 minutes
-(2,780 s) and 315 core-minutes (18,927 s) on the machine of the run of commit 4de61fe.
+(2,780 s) and 315 core-minutes (18,927 s) on the machine of the run of commit 4de61fe, and that of
+commit 88dae84, whose changes are to the documents alone, 45 minutes (2,685 s) and 300
+core-minutes (17,982 s) on the same machine, each ending in SIGNOFF OPEN for the converter with
+the six listed rows open and all three planted faults caught, and in SIGNOFF PASS for the array.
 
 Figures that moved with the loop
 --------------------------------
@@ -1568,6 +1571,25 @@ moves that no row fails on but that cost margin:
   slow corners, above).
 * The model and the transistors at tt are 1.02 dB apart (36.02 dB against 37.04 dB) against
   0.16 dB, within the 1.5 dB allowed. The cause is not yet known: the front end's polynomial at
-  tt is nearly linear (a3 -0.03 per square volt) and the run has no mismatch or noise.
+  tt is nearly linear (a3 -0.03 per square volt) and the run has no mismatch or noise. The model
+  on that run's parameters gives 36.91 dB on clock-aligned instants instead of the transistors'
+  hold instants, and 35.84 to 37.32 dB (median 36.74 dB) as the record's start moves over one
+  clock period in 64 steps, so a single 128-sample record of a 6-bit converter moves by about
+  1.5 dB with where its samples fall (``model.adc.sndr`` on the run's parameter file, 2026-12-22).
+  The hold instants of the run are not kept, so the part of the gap that they carry is not known.
 * The fast-mode power at ss_hot rose from 11.79 to 12.07 mW and fell at ff_cold from 16.96 to
   16.67 mW; at tt it stays at 13.59 mW against 13.60 mW.
+
+Capacitance-only netlist in the converter's benches, on the redrawn array
+--------------------------------------------------------------------------
+
+The converter's benches keep the capacitance-only netlist of the array while the resistance
+extraction moves ``dc_fast``'s DNL at ss_hot by less than 0.02 LSB. On the array redrawn with the
+loop's devices (24 um averaging switches, 0.5 um bleeds), ``dc_fast`` at ss_hot without mismatch
+gives a largest DNL of 0.0872 LSB on the capacitance-only netlist and 0.0977 LSB with the
+resistance-extracted netlist in its place, 0.0104 LSB apart, with an array gain of 2.783 and
+2.776, an output common mode of 0.776 and 0.774 V and a switch share of 8.43% and 8.49%
+(``signoff sim`` of ``dc_fast --corner ss_hot --samples 0`` on commit 88dae84, once on the
+configuration and once on a copy whose extracted netlist is the resistance-extracted one,
+2026-12-22). The edge step is the largest on both, so edge_dnl at ss_hot would read 0.098 LSB
+against its 0.1 LSB on the resistance-extracted netlist, a margin of 2 thousandths of an LSB.
