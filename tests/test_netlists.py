@@ -86,7 +86,7 @@ def test_loop_references_tap_31_everywhere():
 
 def test_benches_wire_every_ladder_tap_once_in_order():
     """Each ladder and array instance of a bench lists tap1 to tap63 in order, so that no two taps are shorted."""
-    taps = [f"tap{k}" for k in range(1, 64, 2)]
+    taps = [f"tap{j}" for j in generator().POSITIONS]
     found = 0
     for bench in sorted((ROOT / "bench").glob("*.sp")) + sorted((ROOT / "bench").glob("*.inc")):
         for line in bench.read_text().splitlines():
