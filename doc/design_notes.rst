@@ -1464,7 +1464,8 @@ iterations a step of the search to 1000 (``itl1=1000``) found the point in 25 s;
 whose lines the model's deck takes, now carries the raised limit. With it the fault's model gives
 34.09 dB at ss_cold (met) and 33.20 dB at ss_hot (missed, so the fault is caught), against
 35.12 dB at ss_hot without the fault in that CI run (``signoff sim signoff/outifa.toml
-model_slow`` at each slow corner on a copy of the project with the fault's patch applied,
+model_slow`` at each slow corner on a copy of the project with the fault's patch applied, the model
+on parameters simulated with the array's capacitance-only extraction and schematic blocks,
 2026-12-22, 454 s and 404 s of user CPU).
 
 Output common mode against the held signal
@@ -1481,7 +1482,9 @@ whose drains are the outputs, load the hold nodes through the hold as their comm
 
 The loop's reference was moved to higher odd taps of the ladder in copies of the project
 (``signoff sim signoff/outifa.toml`` with ``--samples 0`` on commit 4de61fe with the reference
-changed in the front end and the benches, 2026-12-22; tap 31 from the CI run of that commit):
+changed in the front end and the benches, 2026-12-22; tap 31 from the CI run of that commit;
+every figure on the array's capacitance-only extraction with the other blocks from their
+schematics, without mismatch):
 
 .. list-table::
    :header-rows: 1
