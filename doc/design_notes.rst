@@ -1561,6 +1561,9 @@ CI run of commit a0d3b50, the same sign-off with the cm_loop bench's taps fixed,
 commit 88dae84, whose changes are to the documents alone, 45 minutes (2,685 s) and 300
 core-minutes (17,982 s) on the same machine, each ending in SIGNOFF OPEN for the converter with
 the six listed rows open and all three planted faults caught, and in SIGNOFF PASS for the array.
+The last whole CI run, on a clean clone of commit f377204 (a test and these notes changed since),
+took 43 minutes (2,590 s) and 289 core-minutes (17,352 s) on the same machine, with the same
+verdicts.
 
 Figures that moved with the loop
 --------------------------------
