@@ -154,10 +154,12 @@ the slow corner.
    * - Figure
      - Result
      - Limit
-   * - Largest DNL, fast mode, 10 samples at each corner
+   * - Largest DNL from latch-input zero crossings of a DC sweep, latch offsets not included,
+       fast mode, 10 samples at each corner
      - 0.142 LSB (tt), 0.201 LSB (ss_hot), 0.133 LSB (ss_cold), 0.142 LSB (ff_cold)
      - 0.5 LSB (stretch 0.3 LSB, met)
-   * - Largest DNL, low-power mode, tt, 10 samples
+   * - Largest DNL from latch-input zero crossings of a DC sweep, latch offsets not included,
+       low-power mode, tt, 10 samples
      - 0.156 LSB
      - 0.5 LSB
    * - Largest DNL of the resistance-extracted array alone with its ladder (``array_dc``), 10
@@ -489,4 +491,5 @@ LEF, antenna and density are not checked. Low-power mode has no overdrive bench 
 is an estimate from ``.noise``, and the model's threshold sigma has been set against clocked
 thresholds of the whole converter only at tt and for two seeds (``make threshold-check``: 2.26 mV
 clocked, 1.81 to 3.02 mV at 95%, against the model's 2.39 mV, 2026-12-21). Full linearity from a
-long record, and SNDR of the transistors at corners other than tt, are not run.
+long record, and SNDR of the transistors at corners other than tt, are not run. The converter's
+DNL from its codes, which includes the latches' offsets, is not run.

@@ -346,3 +346,9 @@ measurement merged after it.
      - ``python -m measurements.results_table --parameters`` writes the table from the parameter
        files that ``model_slow`` leaves in a run, between markers, with the run named.
      - tests of the generator on a known parameter file
+   * - R21
+     - The DC-sweep DNL was given as "Largest DNL", which reads as the codes' DNL, though it
+       leaves out the latches' offsets.
+     - minor
+     - Rows renamed; the codes' DNL is listed as not run.
+     - documents only

@@ -91,6 +91,9 @@ Corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, 0 C) and f
 | Worst drop of avdd plus worst rise of avss over every piece of the array's supply wiring, against the pins, fast mode, no mismatch | at most 3 | 2.8894 | mV | ff_cold | schematic, extracted array (RC) | met |
 | Spread of the preamps' tail currents per unit width, largest less smallest over the mean, with the ladder and both inputs at 0.8 V, fast mode, no mismatch | at most 1 | 0.41912 | % | ff_cold | schematic, extracted array (RC) | met |
 
+The DNL rows are taken from the latch-input zero crossings of a DC sweep, as the specification
+defines them, so they leave out the latches' own offsets.
+
 At tt the analog supply takes 13.59 mW in fast mode and 3.76 mW in low-power mode, 0.41 mW and
 0.24 mW under the limits, of which the clock generator's own supply pin (cvdd) takes 1.09 mW and
 0.29 mW (the ramp benches of the same CI run). The drawn array measures 139,230 um2, about
