@@ -1561,11 +1561,12 @@ CI run of commit a0d3b50, the same sign-off with the cm_loop bench's taps fixed,
 commit 88dae84, whose changes are to the documents alone, 45 minutes (2,685 s) and 300
 core-minutes (17,982 s) on the same machine, each ending in SIGNOFF OPEN for the converter with
 the six listed rows open and all three planted faults caught, and in SIGNOFF PASS for the array.
-The last whole CI run, on a clean clone of commit f377204 (a test and these notes changed since),
-took 43 minutes (2,590 s) and 289 core-minutes (17,352 s) on the same machine, with the same
-verdicts. The clean-clone CI run of commit e5713eb, whose changes are to the documents alone,
-took 113 minutes (6,794 s) and 787 core-minutes (47,242 s of user and system time from the shell's
-``time``) on a slower machine, near that of commit 79c41ad, with the same verdicts.
+The clean-clone CI run of commit f377204 took 43 minutes (2,590 s) and 289 core-minutes
+(17,352 s) on the same machine, with the same verdicts. The clean-clone CI run of commit e5713eb,
+whose changes are to the documents alone and add or save no CPU time, took 113 minutes (6,794 s)
+and 787 core-minutes (47,242 s of user and system time from the shell's ``time``) on a slower
+machine, near that of commit 79c41ad, with the same verdicts; it ran without the lock beside the
+clone, so the lock was not compared.
 
 Figures that moved with the loop
 --------------------------------
