@@ -1567,6 +1567,10 @@ whose changes are to the documents alone and add or save no CPU time, took 113 m
 and 787 core-minutes (47,242 s of user and system time from the shell's ``time``) on a slower
 machine, near that of commit 79c41ad, with the same verdicts; it ran without the lock beside the
 clone, so the lock was not compared.
+The last whole CI run, on a clean clone of commit 030d2e6 with the lock beside it (only these
+notes changed since), took 95 minutes (5,720 s) and 658 core-minutes (39,476 s of user and system
+time, ``/usr/bin/time -v``) on the same slower machine, with the lock compared and met in both
+configurations and the same verdicts.
 
 Figures that moved with the loop
 --------------------------------
