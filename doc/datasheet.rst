@@ -467,6 +467,11 @@ measures about 1,072 um x 130 um, 139,230 um2 (``signoff run signoff/outifa_prea
 on 2026-12-21). avdd and avss run on 30 um TopMetal2 straps over TopMetal1 straps the whole length
 of the array, joined to every slot's metal3 rails by a via stack, and are labelled once each on
 their strap at the middle of the array. The top level should join the straps along their length.
+The straps keep 5 um apart, the kit's recommended TopMetal2 space beside a line wider than 5 um
+over a run of more than 50 um (TM2.bR). The sign-off's drc check runs the kit's KLayout deck,
+which leaves two facing wide lines unchecked in its wide-line rules (TM2.bR, M1.e, M1.f, Mn.e,
+Mn.f); the project's own check of that case finds no such pair in the array
+(``layout/wide_spacing.py``, 2026-12-24; ``signoff/pending``).
 
 The array's own configuration simulates its extraction with the wiring's resistance, in which
 the nets that carry no DC current (inputs, taps, mode, equaliser) are merged to one node each.

@@ -698,6 +698,20 @@ avss. The overdrive shift at ss_hot grew from 7.55 to 8.87 mV with metal5 plates
 slots and is 8.72 mV with metal5 kept to the pads (``signoff sim signoff/outifa.toml overdrive
 --corner ss_hot``, 2026-12-22).
 
+Spacing of the supply straps
+----------------------------
+
+The avss strap and the lower avdd strap on TopMetal2 are each 30 um wide and run side by side
+over the whole array, so the kit's recommended rule TM2.bR asks 5 um between them; they were
+drawn 4 um apart. The kit's KLayout deck, which the sign-off's drc check runs, passed it: the deck
+writes TM2.bR, and M1.e, M1.f, Mn.e and Mn.f in the same form, as a separation check of the layer
+against its own wide part, and KLayout reports nothing there when both facing lines are wide.
+The avss strap now spans -4 to 26 um, 5 um below the avdd strap, with its width unchanged, and
+``layout/wide_spacing.py`` checks facing wide lines for those rules as a space check of the wide
+part (``tests/test_wide_spacing.py``). The array's worst rail drop at ff_cold is 2.889 mV on the
+redrawn layout (``signoff sim signoff/outifa_preamp_array.toml array_dc --corner ff_cold
+--samples 0``, 2026-12-24).
+
 Resistance-extracted netlist for the DC benches
 -----------------------------------------------
 

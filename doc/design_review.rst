@@ -352,3 +352,9 @@ measurement merged after it.
      - minor
      - Rows renamed; the codes' DNL is listed as not run.
      - documents only
+   * - R24
+     - The avss and avdd straps on TopMetal2, 30 um wide over 1,072 um, were 4 um apart against
+       the kit's recommended 5 um (TM2.bR); the kit's deck passes two facing wide lines.
+     - minor
+     - The avss strap sits 1 um lower; the project's own check covers facing wide lines.
+     - ``tests/test_wide_spacing.py``; ``kit_wide_line_spacing`` in ``signoff/pending``

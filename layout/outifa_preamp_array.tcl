@@ -421,9 +421,11 @@ for {set j 0} {$j <= 64} {incr j} {
 
 # supply straps on TopMetal2 along the whole array, the two avdd straps bridged every fourth slot;
 # each supply's pin sits on its strap at the middle of the array, where a feed sees the same worst
-# drop as one from both ends
+# drop as one from both ends. The straps are 30 um wide and run the whole array side by side, so
+# they keep the kit's recommended 5 um between TopMetal2 lines wider than 5 um over a run of more
+# than 50 um (TM2.bR)
 set x_right [expr {40 * $pitch}]
-foreach {y1 y2} {-3.0 27.0 31.0 61.0 75.0 105.0} {
+foreach {y1 y2} {-4.0 26.0 31.0 61.0 75.0 105.0} {
     rect m7 -$bias_w $y1 $x_right $y2
 }
 # TopMetal1 under them over the slots, joined by every slot's via6 array; it keeps 1.64 um clear of

@@ -146,8 +146,9 @@ has no room for), and `make plots` redraws the plots from the records of the las
 The project needs ngspice 45 with KLU, its XSPICE code models and ivlng (Icarus under
 d_cosim), Icarus Verilog, Magic and KLayout with the IHP SG13G2 PDK under `$PDK_ROOT`,
 OpenROAD-flow-scripts under `$FLOW_HOME` with its ihp-sg13g2 platform (the encoder's stock flow,
-`flow/run.sh`), Python 3 with numpy, scipy and pytest (installed by `make venv`), and the
-`signoff` command. `signoff`
+`flow/run.sh`), Python 3 with numpy, scipy and pytest (installed by `make venv`), KLayout's
+Python module under `$PYTHON_EXE` or `python3` (the layout scripts and the wide-line spacing
+check, `layout/wide_spacing.py`), and the `signoff` command. `signoff`
 is the project's sign-off: it runs the benches at every corner, draws the mismatch samples,
 checks the layout (DRC, LVS, extraction) and judges every figure against the limits in
 `signoff/outifa.limits.toml` and `signoff/outifa_preamp_array.limits.toml`. Only a run whose
