@@ -41,12 +41,14 @@ xfront avdd 0 inp inn reft refb mode phi phib eqb strobe dclk vhp vhn t0 t1 t2 t
 set num_threads=1
 save v(xfront.op31) v(xfront.on31) v(strobe) v(t30) v(xfront.xlat.xl31.outa) v(xfront.xlat.xl31.outb)
 if next = 0
-  tran 50p 22n 0 100p
+  * both runs at a step of at most 50 ps: at 100 ps the overdriven run at ff_cold stops on a
+  * time step too small at 2.46 ns (node reft)
+  tran 50p 22n 0 50p
   let d31 = v(xfront.op31) - v(xfront.on31)
   meas tran steady find d31 when v(strobe)=0.6 rise=4
   alterparam swing=0.4085
   reset
-  tran 50p 22n 0 100p
+  tran 50p 22n 0 50p
   let d31 = v(xfront.op31) - v(xfront.on31)
   meas tran recovered find d31 when v(strobe)=0.6 rise=4
   * input-referred through the gain of this preamp, taken from the steady run

@@ -1581,10 +1581,13 @@ whose changes are to the documents alone and add or save no CPU time, took 113 m
 and 787 core-minutes (47,242 s of user and system time from the shell's ``time``) on a slower
 machine, near that of commit 79c41ad, with the same verdicts; it ran without the lock beside the
 clone, so the lock was not compared.
-The last whole CI run, on a clean clone of commit 030d2e6 with the lock beside it (only these
-notes changed since), took 95 minutes (5,720 s) and 658 core-minutes (39,476 s of user and system
+The clean-clone CI run of commit 030d2e6, with the lock beside it, took 95 minutes (5,720 s) and 658 core-minutes (39,476 s of user and system
 time, ``/usr/bin/time -v``) on the same slower machine, with the lock compared and met in both
-configurations and the same verdicts.
+configurations and the same verdicts. The clean-clone CI run of commit c9558eb, which moved the
+avss strap and added the wide-line spacing test (about 2 s), took 69 minutes (4,166 s) and 470
+core-minutes (28,218 s) on a machine between the two; the converter's overdrive run at ff_cold
+stopped there on a time step too small (time step of the overdrive bench, below), so
+overdrive_recovery had no value at that corner.
 
 Figures that moved with the loop
 --------------------------------
@@ -1620,3 +1623,21 @@ resistance-extracted netlist in its place, 0.0104 LSB apart, with an array gain 
 configuration and once on a copy whose extracted netlist is the resistance-extracted one,
 2026-12-22). The edge step is the largest on both, so edge_dnl at ss_hot would read 0.098 LSB
 against its 0.1 LSB on the resistance-extracted netlist, a margin of 2 thousandths of an LSB.
+
+Time step of the overdrive bench
+--------------------------------
+
+With the avss strap moved, the overdriven run of the ``overdrive`` bench at ff_cold stops at
+2.46 ns on a time step too small at node reft, after singular-matrix warnings at a preamp's tail
+node, while the input steps to full scale; the run without overdrive ends. The extracted array's
+capacitances moved by the strap alone, so the stop is numerical: the same run ends with the
+step held to at most 50 ps (0.0110 V at the strobe, 102 s of CPU for the overdriven run), or
+with reltol at 1e-4 instead of the deck's 1e-3 (159 s), and still stops with maxord=2 or a first
+step of 10 ps (ngspice on copies of the run's deck, 2026-12-24). Both runs of the recovery
+measurement now take at most 50 ps, so that the steady and the recovered outputs share one step.
+The shift is 0.46 mV at tt, 4.12 mV at ss_hot, 3.46 mV at ss_cold and 0.14 mV at ff_cold
+(``signoff sim signoff/outifa.toml overdrive --corner C``, 2026-12-24), against 0.44, 4.09, 3.46
+mV and no value at 100 ps in the CI run of commit c9558eb. The bench took 201 s of user CPU at
+tt against 179 s at 100 ps (13% more), and 182 s at ss_hot, 779 s at ss_cold and 225 s at ff_cold
+(1,387 s for the four corners), so at the rate of tt the smaller step costs about 3 core-minutes
+a sign-off; the other corners were not timed at 100 ps.
