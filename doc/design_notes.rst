@@ -1587,7 +1587,11 @@ configurations and the same verdicts. The clean-clone CI run of commit c9558eb, 
 avss strap and added the wide-line spacing test (about 2 s), took 69 minutes (4,166 s) and 470
 core-minutes (28,218 s) on a machine between the two; the converter's overdrive run at ff_cold
 stopped there on a time step too small (time step of the overdrive bench, below), so
-overdrive_recovery had no value at that corner.
+overdrive_recovery had no value at that corner. The clean-clone CI run of commit e215812, with the
+overdrive bench's step at 50 ps, took 66 minutes (3,998 s) and 452 core-minutes (27,136 s) on the
+same machine, with overdrive_recovery valued at every corner (0.14 to 4.12 mV), SIGNOFF OPEN for
+the converter with the six listed rows open and all three planted faults caught, the lock met in
+both configurations, and SIGNOFF PASS for the array.
 
 Figures that moved with the loop
 --------------------------------
