@@ -68,7 +68,8 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 test: all
 	$(PYTHON) -m pytest -q tests
-	# The configurations run side by side, each into its own log, which is printed once all have ended.
+	# The configurations run side by side, each into its own log, which is printed once all have ended,
+	# and then signoff/pending, whose rows of the project's own no configuration prints.
 	# signoff starts a run a core in the order of the rows, so the eight ramps start first and the
 	# sine comparison, in four parts side by side, after the short runs (design notes, CPU of the
 	# sign-off).
@@ -77,7 +78,8 @@ test: all
 		signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
-	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; exit $$status
+	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
+	echo "signoff/pending, every open row, the project's own among them:"; cat signoff/pending || status=1; exit $$status
 
 ramp: all
 	signoff sim signoff/outifa.toml ramp_fast --corner tt

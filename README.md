@@ -109,7 +109,9 @@ residue at the strobe and HD3 read at the hold node, worst at ff_cold and tt sin
 the output common mode there, and its bandwidth at the slow corners, the
 overdrive recovery at the slow corners with the drawn array, the device stress over the front end
 and the clock generator, whose bootstrap junctions see up to 2.2 V, the saturation margin of the
-overdriven input devices at full scale, and two cases found at the crossings.
+overdriven input devices at full scale, and two cases found at the crossings. The list also holds
+the kit's wide-line spacing rules, which the kit's deck leaves unchecked for two facing wide lines
+and for which the project's own check stands in. `make test` prints the list after the sign-off.
 
 The model takes the front end where the decisions are made, at the latch inputs referred back
 through the array's DC thresholds, and gives 35.12 dB at ss_hot and 35.91 dB at ss_cold against
@@ -127,7 +129,7 @@ From a clone:
 
     make quick       # the whole converter on a 20-sample fast-mode ramp at tt (about 10 minutes of one core)
     make ramp        # the 128-sample fast-mode ramp at tt (about 40 minutes)
-    make test        # the project's tests, then signoff run on every configuration in signoff/
+    make test        # the project's tests, signoff run on every configuration in signoff/, then signoff/pending
 
 `make test` is what CI runs (`.ci/run`, which also builds the Python environment, the encoder
 for d_cosim and the layout). `make layout` draws the preamp array into build/layout/ with Magic
