@@ -1591,7 +1591,9 @@ overdrive_recovery had no value at that corner. The clean-clone CI run of commit
 overdrive bench's step at 50 ps, took 66 minutes (3,998 s) and 452 core-minutes (27,136 s) on the
 same machine, with overdrive_recovery valued at every corner (0.14 to 4.12 mV), SIGNOFF OPEN for
 the converter with the six listed rows open and all three planted faults caught, the lock met in
-both configurations, and SIGNOFF PASS for the array.
+both configurations, and SIGNOFF PASS for the array. The clean-clone CI run of commit c4f719b,
+whose ``make test`` prints ``signoff/pending`` after the sign-off, took 59 minutes (3,594 s) and
+409 core-minutes (24,567 s) on the same machine, with the same verdicts and figures.
 
 Figures that moved with the loop
 --------------------------------
