@@ -1581,9 +1581,10 @@ whose changes are to the documents alone and add or save no CPU time, took 113 m
 and 787 core-minutes (47,242 s of user and system time from the shell's ``time``) on a slower
 machine, near that of commit 79c41ad, with the same verdicts; it ran without the lock beside the
 clone, so the lock was not compared.
-The clean-clone CI run of commit 030d2e6, with the lock beside it, took 95 minutes (5,720 s) and 658 core-minutes (39,476 s of user and system
-time, ``/usr/bin/time -v``) on the same slower machine, with the lock compared and met in both
-configurations and the same verdicts. The clean-clone CI run of commit c9558eb, which moved the
+The clean-clone CI run of commit 030d2e6, with the lock beside it, took 95 minutes (5,720 s) and
+658 core-minutes (39,476 s of user and system time, ``/usr/bin/time -v``) on the same slower
+machine, with the lock compared and met in both configurations and the same verdicts. The
+clean-clone CI run of commit c9558eb, which moved the
 avss strap and added the wide-line spacing test (about 2 s), took 69 minutes (4,166 s) and 470
 core-minutes (28,218 s) on a machine between the two; the converter's overdrive run at ff_cold
 stopped there on a time step too small (time step of the overdrive bench, below), so
@@ -1642,7 +1643,8 @@ with reltol at 1e-4 instead of the deck's 1e-3 (159 s), and still stops with max
 step of 10 ps (ngspice on copies of the run's deck, 2026-12-24). Both runs of the recovery
 measurement now take at most 50 ps, so that the steady and the recovered outputs share one step.
 The shift is 0.46 mV at tt, 4.12 mV at ss_hot, 3.46 mV at ss_cold and 0.14 mV at ff_cold
-(``signoff sim signoff/outifa.toml overdrive --corner C``, 2026-12-24), against 0.44, 4.09, 3.46
+(``signoff sim signoff/outifa.toml overdrive --corner C``, schematic with the extracted array,
+capacitance only, 2026-12-24; the same in the CI run of commit c4f719b), against 0.44, 4.09, 3.46
 mV and no value at 100 ps in the CI run of commit c9558eb. The bench took 201 s of user CPU at
 tt against 179 s at 100 ps (13% more), and 182 s at ss_hot, 779 s at ss_cold and 225 s at ff_cold
 (1,387 s for the four corners), so at the rate of tt the smaller step costs about 3 core-minutes
